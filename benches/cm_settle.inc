@@ -1,0 +1,33 @@
+* Common-mode settling time, shared by the cmstep bench and the measurement's own test.
+* The deck names its outputs op and on and its reference vref, and runs 400 ns from its
+* initial condition. settle_ns is the time after which |(v(op)+v(on))/2 - v(vref)| stays
+* within 1 mV: the last crossing of 1 mV (0 if it never leaves the band). A run that ends outside the band prints the run's
+* length as a lower bound, with a line that says so.
+.control
+* settle_ok stays 0 (in the const plot) unless the error vector was made: then no figure
+let settle_ok = 0
+tran 0.05n 400n
+let err = abs((v(op)+v(on))/2 - v(vref))
+let n = length(err)
+let settle_ok = n gt 1
+if settle_ok = 0
+  echo "cm_settle: the common-mode error could not be computed: no figure"
+else
+let err_start_mv = 1000*err[0]
+let err_end_mv = 1000*err[n-1]
+echo "cm_err_start_mv = $&err_start_mv"
+echo "cm_err_end_mv = $&err_end_mv"
+if vecmax(err) < 1e-3
+  let settle_ns = 0
+else
+if err[n-1] < 1e-3
+  meas tran t_last when err=1e-3 cross=LAST
+  let settle_ns = t_last*1e9
+else
+  echo "cm_settle: the common mode is not within 1 mV of Vref at the end of the run (400 ns): settle_ns is a lower bound"
+  let settle_ns = 400
+end
+end
+echo "settle_ns = $&settle_ns"
+end
+.endc

@@ -1,0 +1,103 @@
+misfold main: the whole IP powers up, calibrates and passes a differential step
+* Rows main_tt and main (main.gain), cal_time (main.done_us), supply_current (main.idd_ua),
+* offset_after_cal and offset_before_trim (main.offset_after_mv, main.offset_before_mv).
+* One transient: VDD ramps 0 -> vdd from 0.1 to 1.1 us with the bench's 10 uA reference
+* present; EN rises at 1.23 us (between clock edges), once VDD has reached its final value; the calibration logic
+* (SystemVerilog through d_cosim) runs the SAR on the 10 MHz bench clock; the source holds both
+* inputs at 0.20 V until DONE (4.2 us), then a 50 mV differential step at 5.0 us.
+* Figures, all referred to the pins (differential output / 4 for offsets):
+*   offset_before_mv  code 0, mean over 2.6..2.7 us (after the ramp, before the sign decision)
+*   offset_after_mv   the final code, mean over 4.8..4.9 us (comparator idle after DONE)
+*   gain              step in (OUTP - OUTN) over step in (INP - INN) at the pins, 5.9..6.0 us
+*                     against 4.8..4.9 us
+*   done_us           DONE's rise after EN's rise (vdd/2 crossings)
+*   idd_ua            mean supply current, reference included, over 4.5..4.9 us (idle)
+.include $ROOT/spice/misfold_core.spice
+.include $ROOT/spice/misfold_amp.spice
+.param cal_so="$ROOT/build/rtl/misfold_cal.so"
+.include $ROOT/benches/cal_logic.inc
+
+* supply: ramp through 0.5 Ohm
+Vsup vdd_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Rsup vdd_s vdd 0.5
+* bench reference current, 10 uA with the compliance of a current-source output (its
+* current falls to zero as the rail approaches the pin), 100 MOhm output resistance
+Biref vdd iref I = 10u*(1 - exp(-max(v(vdd,iref),0)/0.05))
+Rref vdd iref 100meg
+* Vref from a reference buffer of 1 kOhm output resistance, up with the supply
+Vvref vref_s 0 pwl(0 0 0.1u 0 1.1u {vref})
+Rvref vref_s vref 1k
+
+Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 cmp misfold_amp
+* the next stage: 1 pF cap_cmim per output (the ADC's sampling capacitor)
+XCLp outp 0 cap_cmim w=25.8u l=25.8u
+XCLn outn 0 cap_cmim w=25.8u l=25.8u
+Cdone done 0 5f
+
+* 10 MHz bench clock, 1 ns edges, swinging to the rail, 100 Ohm clock-buffer output
+Vclk0 clk0 0 pulse(0 1 0 1n 1n 49n 100n)
+Bclk clk_s 0 V = v(vdd)*v(clk0)
+Rclk clk_s clk 100
+* power-on reset (low until 1.15 us) and EN (rises at 1.23 us, 1 ns edges), 1 kOhm each
+Vrst rst_s 0 pwl(0 0 1.15u 0 1.151u {vdd})
+Rrst rst_s rst_n 1k
+Ven en_s 0 pwl(0 0 1.23u 0 1.231u {vdd})
+Ren en_s en 1k
+* the source: common mode 0.20 V, both inputs held until after DONE, then +-25 mV
+* (50 mV differential) with 1 ns edges; 1 kOhm source resistance per side
+Vinp inp_s 0 pwl(0 0 0.1u 0 1.1u 0.2 5.0u 0.2 5.001u 0.225)
+Vinn inn_s 0 pwl(0 0 0.1u 0 1.1u 0.2 5.0u 0.2 5.001u 0.175)
+Rinp inp_s inp 1k
+Rinn inn_s inn 1k
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(inp) v(inn) v(en) v(done) v(vdd) i(vsup) v(sgn) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(cmpen) v(cmp)
+.control
+set num_threads=1
+tran 0.5n 6u 0 2n
+let vth = v(vdd)/2
+let vdiff_out = v(outp) - v(outn)
+let vdiff_in = v(inp) - v(inn)
+meas tran t_en when v(en)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+let done_us = (t_done - t_en)*1e6
+meas tran vo_before avg vdiff_out from=2.6u to=2.7u
+meas tran vo_after avg vdiff_out from=4.8u to=4.9u
+meas tran vo_step avg vdiff_out from=5.9u to=6.0u
+meas tran vi_after avg vdiff_in from=4.8u to=4.9u
+meas tran vi_step avg vdiff_in from=5.9u to=6.0u
+meas tran isup avg i(vsup) from=4.5u to=4.9u
+meas tran cmpen_after max v(cmpen) from=4.5u to=6.0u
+let offset_before_mv = abs(vo_before)/4*1000
+let offset_after_mv = abs(vo_after)/4*1000
+let offset_before_signed_mv = vo_before/4*1000
+let offset_after_signed_mv = vo_after/4*1000
+let gain = (vo_step - vo_after)/(vi_step - vi_after)
+let idd_ua = -isup*1e6
+* the final code, read from the logic's pins at 4.9 us
+meas tran s_f find v(sgn) at=4.9u
+meas tran m0_f find v(m0) at=4.9u
+meas tran m1_f find v(m1) at=4.9u
+meas tran m2_f find v(m2) at=4.9u
+meas tran m3_f find v(m3) at=4.9u
+meas tran m4_f find v(m4) at=4.9u
+meas tran m5_f find v(m5) at=4.9u
+let vh = v(vdd)[length(v(vdd))-1]/2
+let mag_f = (m0_f gt vh) + 2*(m1_f gt vh) + 4*(m2_f gt vh) + 8*(m3_f gt vh) + 16*(m4_f gt vh) + 32*(m5_f gt vh)
+let sgn_f = s_f gt vh
+echo "code_sgn = $&sgn_f"
+echo "code_mag = $&mag_f"
+echo "cmpen_after_v = $&cmpen_after"
+echo "offset_before_signed_mv = $&offset_before_signed_mv"
+echo "offset_after_signed_mv = $&offset_after_signed_mv"
+if t_done > 4.8u
+  echo "main: DONE came after 4.8 us, inside the windows that read the offset and the step"
+else
+  echo "gain = $&gain"
+  echo "offset_before_mv = $&offset_before_mv"
+  echo "offset_after_mv = $&offset_after_mv"
+  echo "idd_ua = $&idd_ua"
+end
+echo "done_us = $&done_us"
+.endc
+.end
