@@ -4,7 +4,7 @@
 // {sgn, mag[5:0]} of misfold_trimdac from the decisions of the StrongARM
 // comparator misfold_cmp, which senses OUTP (its INP) against OUTN (its INN).
 //
-// Sign table (design-review.md, DR-7):
+// Sign table (the design review, DR-7):
 //   cmp = 1 when OUTP > OUTN.
 //   sgn = 1 sends the magnitude current into XP: OUTP - OUTN falls.
 //   So at code 0, cmp = 1 (positive offset) asks for sgn = 1.  A magnitude

@@ -71,9 +71,11 @@ HEADER = """\
 *
 * Ports: VDD VSS XP XN SGN M0 M1 M2 M3 M4 M5 VBD
 *   SGN, M0..M5: logic levels (0 / VDD) from the calibration logic.
-*   VBD: gate bias from misfold_bias (diode of 8 half-unit devices at 0.64 uA).
+*   VBD: gate bias from misfold_bias (diode of 8 half-unit devices). This block was
+*   designed and measured below at 0.64 uA in that diode; the bias generator now
+*   feeds it about 15 % more, for the trim range at ss_cold (see misfold_bias).
 *
-* Function (sign table DR-7 of design-review.md):
+* Function (the design review's sign table, DR-7):
 *   Cells of weight 1, 2, 4, 8, 16, 32 units, each two equal halves a and b.
 *   Mk = 0 (off): half a -> XP, half b -> XN.
 *   Mk = 1 (on) : both halves -> XP if SGN = 1, both -> XN if SGN = 0.

@@ -2,7 +2,7 @@
 * Hand-written. IHP SG13G2: rhigh resistors, cap_cmim capacitors.
 *
 * Ports: INP INN VP VN OP ON
-* Sign table (DR-7 of design-review.md):
+* Sign table (the design review, DR-7):
 *   INP -> Rin -> VN,  OP -> Rf -> VN
 *   INN -> Rin -> VP,  ON -> Rf -> VP
 *   With OUTP = ON, OUTN = OP: OUTP - OUTN = +4 (INP - INN).

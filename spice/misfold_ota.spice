@@ -6,7 +6,7 @@
 *   cascode boosters 5 uA per side.
 * Sign (design-review DR-7): OP - ON = A (VP - VN). The VP device drains into XN,
 * the VN device into XP; XP lies under OP, XN under ON; TP above OP, TN above ON.
-* DEVIATION from the plan (reported to the lead): the NMOS cascodes are regulated
+* Departure from the architecture's block table: the NMOS cascodes are regulated
 * by a one-transistor booster each (gate on XP, drain on the cascode gate, PMOS load
 * from VBP) instead of a plain gate on VBNC. Reason: lv NMOS Early voltage is 1.5 to
 * 4 V at the 0.25 V Vds the folding sinks get, so a plain NMOS cascode gives
@@ -15,11 +15,13 @@
 * takes hundreds of ns to recover. The booster holds XP at its own Vgs (near
 * 0.25 V) and lets the sinks be short. VBNC stays in the port list (bias pin of the
 * plan) but no OTA device uses it now.
+* The half-tail replica of the CM balance sits here (it needs VP, VN), draining into
+* VBN; the branch replica sits in misfold_core (it needs VREF).
 * Ratio units (the kit's lv NMOS has a strong narrow-width effect in weak inversion,
 * so every replica in misfold_bias is made of whole fingers of the device it copies):
 *   tail 42 fingers x 2.145u/1u (half-tail replica: 2 fingers, k = 10.5)
 *   top  21 fingers x 3.43u/1u  (replica: 2 fingers)
-*   sink 21 fingers x 2u/2u     (replica: 2 fingers)
+*   sink 21 fingers x 1u/1u     (replica: 2 fingers)
 .subckt misfold_ota VDD VSS VP VN OP ON XP XN TP TN VBP VBPC VBNC VBN
 * --- input stage ---
 * tail: 100 uA, 42 x 2.145u/1u; L = 1 um keeps VBP's gate area small (VBP must recover
@@ -52,12 +54,24 @@ XMBN GN XN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 * booster loads: 5 uA from VBP (about 1.3 top fingers), L = 1 um like the unit
 XMLP GP VBP VDD VDD sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XMLN GN VBP VDD VDD sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-* folding sinks: 85 uA, 21 x 2u/2u, gm/Id about 11, Vdsat about 0.17 V (so they stay
-* saturated at ff_hot, where XP falls to 0.2 V); 84 um2 each: sigma(dVT) 0.43 mV,
-* about 0.6 mV at the input (budget 1.0)
-XMSNP XP VBN VSS VSS sg13_lv_nmos w=42u l=2u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
-XMSNN XN VBN VSS VSS sg13_lv_nmos w=42u l=2u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
+* folding sinks: 85 uA, 21 x 1u/1u, gm/Id about 11, Vdsat about 0.17 V (so they stay
+* saturated at ff_hot, where XP falls to 0.2 V). L = 1 um (was 2 um at the same W/L):
+* a quarter of the gate area on VBN, whose kick at a CM start-up from a rail set
+* cm_settle (tt: 92 -> 34 ns from 0 V); the regulated cascode keeps R_down. Cost:
+* 21 um2 each, sigma(dVT) 0.85 mV, about 1.2 mV at the input (budget 1.0; the trim
+* DAC removes it) and more flicker noise
+XMSNP XP VBN VSS VSS sg13_lv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u
+XMSNN XN VBN VSS VSS sg13_lv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u
+* --- half-tail replica for the CM balance (DR-4), drains into VBN of misfold_bias ---
+* two tail fingers under two input-device copies, one gate on VP and one on VN, at the
+* input pair's current density: node PR follows PS at the real input common mode, so
+* the replica sees the tail's own Vsd at every corner (a copy gated elsewhere missed
+* the input CM by 75 mV at ss_cold: 0.9 uA, 2 mV of CM). 5.1 uA = (Itail/2) x 2/21.
+XMRHT PR VBP VDD VDD sg13_lv_pmos w=4.29u l=1u ng=2 as=1.459p ad=0.8151p ps=9.94u pd=5.05u
+XMRIP VBN VP PR VDD sg13_lv_pmos w=5.71u l=0.6u ng=1 as=1.941p ad=1.941p ps=12.1u pd=12.1u
+XMRIN VBN VN PR VDD sg13_lv_pmos w=5.71u l=0.6u ng=1 as=1.941p ad=1.941p ps=12.1u pd=12.1u
 * wire loads of internal nets
+Cw_PR PR VSS 2f ; estimated wire load
 Cw_PS PS VSS 5f ; estimated wire load
 Cw_GP GP VSS 3f ; estimated wire load
 Cw_GN GN VSS 3f ; estimated wire load

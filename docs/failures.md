@@ -19,25 +19,80 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
    Fix: copies at the same current density; an identical booster copy.
 4. **CM stuck for more than 300 ns after a start from 0 V.** Cause: the sinks' gate charge
    kicked VBN when they left triode: 13 pF of sink gate on a 42 uS replica. Partial fix: sinks,
-   top sources and tail at L = 1 um, a 15 uA VBP leg, a 2/21 replica. Still open: see the
-   cm_settle row in signoff/pending.
+   top sources and tail at L = 1 um, a 15 uA VBP leg, a 2/21 replica. Closed by failure 9.
 5. **Gain 59.0 dB at ss_hot, 1.08 V, Vref 0.60.** Cause: the PMOS cascode was squeezed. Fix:
    PMOS cascodes 40 -> 80 um wide, the VBPC diode 1.6 -> 2.4 um.
 6. **Static CM error moves with Vref and corner.** Cause: the bias generator does not see
-   Vref, and the replica DDA tail's Vds tracks poorly over the corners. Open: see cm_static and
-   cm_settle in signoff/pending.
+   Vref, and the replica DDA tail's Vds tracks poorly over the corners. Closed by failures 7
+   and 8.
+7. **CM error moved 2.7 mV between Vref 0.55 and 0.60, and by 4.6 mV at ss_hot.** Cause:
+    the DDA-tail replica in the bias generator was held at a fixed Vds; at ss_hot it sat 81 mV
+    above the real DDA source node, its cascode in triode: 2 uA at a tail VA of about 2 V.
+    Fix: the branch replica moved into the core (the one block with VREF, VBT, VBS, VBP, VBPC
+    and VBN together), with a DDA-device copy gated by VREF. A uniform -1.1 mV that followed
+    came from the copy's width scaled with the lv NMOS narrow-width effect; its width was set
+    by simulation (3.9 um). Result: the OTA-configuration CM error within +-0.35 mV at every
+    corner and both Vref (scratch operating points).
+8. **CM error of +2.7 mV at ss_cold.** Cause: the half-tail replica's input copy was gated
+    by the replica folding node (0.355 V) instead of the real input CM (0.28 V): the replica
+    tail's Vsd was 64 mV off (0.9 uA). Fix: the half-tail replica moved into the OTA, its
+    input copies gated by VP and VN.
+9. **cm_settle 103 to 137 ns at tt with the static balance fixed.** Cause: the bias lines
+    kick at a start from a rail: VBPC (a 2.7 uA long diode) fell 234 mV, VBN (168 um2 of sink
+    gates) rose 31 mV; with ideal VBP, VBPC and VBN lines the core settled in 29 / 72 ns.
+    Fix: the VBPC leg raised to 10 uA, the sinks from 2 um to 1 um long at the same W/L:
+    34 / 45 ns at tt (`signoff sim ... cmstep`). Doubling the VBP leg helped much less
+    (87 / 125 ns) and was dropped.
+10. **Noise stretch row worse, 22.9 -> 26.5 nV/rtHz at tt.** Cause: the shorter sinks'
+    flicker noise, the price of failure 9's fix. Open (stretch row, gates nothing).
+11. **The whole IP did not start at ss_cold.** Symptom: `main` at ss_cold (first whole run of
+    `signoff run`): gain -0.48, the SAR at code +63, 21 uA of supply; VBP 0.92 V and VBN 0.10 V
+    with VDD at 1.08 V: every bias but VBT and VBD dead. Cause: a hidden self-biased loop:
+    the VBP leg's NMOS cascode takes its gate from VBNC, and the VBNC leg's PMOS took its gate
+    from VBP: both can rest at zero current, and the VDD ramp at ss_cold found that state.
+    Fix: the VBNC leg fed from VBPC (one finger of the VBPC diode), whose leg hangs on IREF
+    alone; `main` at ss_cold then gave a gain of 3.968 and 407 uA.
+12. **Trim range 11.3 mV at ss_cold** (limit 12; first whole `signoff run`). Cause: the unit
+    current is fixed by IREF while the input pair's gm is highest at ss_cold, so the range
+    referred to the input is smallest there. Fix: the VBD leg's NMOS (XMN5) shortened from
+    3.5 to 2.6 um: the range at ss_cold is 12.9 mV and the largest step, at ff_hot, 0.31 mV
+    (`signoff sim ... trim` at ss_cold, ff_cold and ff_hot). A unit that tracks gm_in
+    (DR-10) would remove the spread; not built yet.
+
+13. **CM error at +-150 mV per output (the project's row cm_swing, DR-13): not met.**
+    Symptom: `cmdc.err_swing_mv` 17.3 / 26.4 mV at tt (first cut), 10.8 to 42.2 mV over the
+    corners after the core's second pass (`signoff sim ... cmdc`, every corner), limit 3 mV;
+    worst in the cold, where the pairs switch more sharply. Cause, as far as found: at
+    +-150 mV per output the weak-inversion DDA pairs are fully steered and gm_cm falls to
+    about 6 % of its rest value (DR-9), so an imbalance of about 0.5 uA that appears at the
+    swing moves the CM by tens of mV. Attempts, each recorded here:
+    1. Moderate-inversion DDA devices (30 -> 10 um wide, the first designer's variant):
+       -17 mV at tt, Vref 0.60, but the error at rest moved by 79 mV and the CM loop gain
+       fell by about 30 %: not adopted.
+    2. An ideal canceller of the network's CM current (a bench-only current into each
+       output equal to the CM current that the source supplies to the network, the upper
+       bound of the rhigh replica that the second review suggests): 19.5 mV at tt and
+       39.2 mV at ss_cold, Vref 0.55 (scratch copy of `cmdc`): the network's 0.47 uA is
+       not the main term.
+    3. Ideal 100 uA DDA tails in place of the NMOS tails (scratch copy of the same run,
+       tt): 29.1 mV at the swing against 6.8 mV at rest (the ideal tails' current differs
+       from the real ones'): the tails' output resistance is not the main term either.
+    Analysis: holding 3 mV needs gm_cm of about 0.24 mS per output at the swing; a
+    moderate-inversion or degenerated pair at the same 100 uA gives about 0.13 mS there and
+    halves gm_cm at rest, which cm_settle needs; twice the DDA current is over the supply
+    limit. Open: in signoff/pending, with its best figure.
 
 ## Trim DAC and network
 
-7. **Cf from the lumped formula did not cancel the input pole.** Symptom: the feedback factor
+14. **Cf from the lumped formula did not cancel the input pole.** Symptom: the feedback factor
    VN/OP fell from 0.20 to 0.14 at 12 MHz, -11 deg at 5 MHz (scratch AC run, tt). Cause:
    rhigh's own capacitance to substrate, about 14 fF per 1 um wide unit (58 fF spread along
    each Rf), which Rf Cf = Rin Cin leaves out. Fix: Cf 37.5 -> 55 fF (6 um square cap_cmim).
-8. **Resistor ratio mismatch too large at the minimum width.** Symptom: at w = 0.5 um the
+15. **Resistor ratio mismatch too large at the minimum width.** Symptom: at w = 0.5 um the
    unit's sigma is 1.17 % (100 instances, res_typ_mismatch, seed 11), a gain sigma of about
    0.04 against the 3.90 to 4.10 window over 30 samples. Cause: the kit's rhigh mismatch goes
    as 1/w and does not shrink with length. Fix: w = 1 um (gain sigma 0.016, 40 networks).
-9. **9.2 pF of DAC gates on VBD.** Symptom: fed from VDD-high by the 0.64 uA diode alone, the
+16. **9.2 pF of DAC gates on VBD.** Symptom: fed from VDD-high by the 0.64 uA diode alone, the
    DAC current reaches 99 % of its final value 7.5 us after the bias starts (scratch run, tt).
    Cause: 126 half-unit gates of 10 um2 each on one weak diode. In the IP, VBD starts from 0 V
    at power-up and the diode pulls it up with a large Vsg, which is fast; the whole-IP run
@@ -45,16 +100,16 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
 
 ## Comparator and logic
 
-10. **NAND SR latch hung directly on the StrongARM outputs.** Symptom: wrong decisions at
+17. **NAND SR latch hung directly on the StrongARM outputs.** Symptom: wrong decisions at
     +-1 mV at tt (Q stuck at 0). Cause: the latch loads the two outputs unequally, depending on
     the state that it holds. Fix: an equal inverter on each output, then a NOR SR latch.
-11. **Q glitch on a repeated 0.1 mV decision.** Symptom: Q dropped briefly low while resolving.
+18. **Q glitch on a repeated 0.1 mV decision.** Symptom: Q dropped briefly low while resolving.
     Cause: the losing node dips to about 0.53 V, below the mid-supply switching point, so set
     and reset both asserted. Fix: decision inverters with a low switching point.
 
 ## Benches
 
-12. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
+19. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
     with 'ambiguous output redirect', and a measurement wrote a file named `1`. Cause: in
     ngspice's control language `>` redirects; comparisons in `let` need `gt`. Fix: `gt` in
     every `let`; `>` only inside `if`.
