@@ -12,6 +12,8 @@ misfold main: the whole IP powers up, calibrates and passes a differential step
 *                     against 4.8..4.9 us
 *   done_us           DONE's rise after EN's rise (vdd/2 crossings)
 *   idd_ua            mean supply current, reference included, over 4.5..4.9 us (idle)
+*   cmp_last_ns       the comparator's last decision (bit 0, the smallest residual): from
+*                     CLK's fall to its latch nodes LP, LN VDD/2 apart (DR-8, reported)
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/spice/misfold_amp.spice
 .param cal_so="$ROOT/build/rtl/misfold_cal.so"
@@ -52,6 +54,7 @@ Rinn inn_s inn 1k
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(en) v(done) v(vdd) i(vsup) v(sgn) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(cmpen) v(cmp)
++ v(clk) v(xamp.xcmp.lp) v(xamp.xcmp.ln)
 .control
 set num_threads=1
 tran 0.5n 6u 0 2n
@@ -85,6 +88,15 @@ meas tran m5_f find v(m5) at=4.9u
 let vh = v(vdd)[length(v(vdd))-1]/2
 let mag_f = (m0_f gt vh) + 2*(m1_f gt vh) + 4*(m2_f gt vh) + 8*(m3_f gt vh) + 16*(m4_f gt vh) + 32*(m5_f gt vh)
 let sgn_f = s_f gt vh
+* the last decision: CLK's last fall before DONE, then the latch nodes VDD/2 apart
+let vdd_end = v(vdd)[length(v(vdd))-1]
+let clkn = v(clk)/vdd_end
+let latn = abs(v(xamp.xcmp.lp) - v(xamp.xcmp.ln))/vdd_end
+let t_from = t_done - 90n
+meas tran t_ev when clkn=0.5 fall=1 from=$&t_from
+meas tran t_dec when latn=0.5 rise=1 from=$&t_ev
+let cmp_last_ns = (t_dec - t_ev)*1e9
+echo "cmp_last_ns = $&cmp_last_ns"
 echo "code_sgn = $&sgn_f"
 echo "code_mag = $&mag_f"
 echo "cmpen_after_v = $&cmpen_after"

@@ -16,9 +16,9 @@
 * 0.60 and up to 4.6 mV over corners. Now within 0.35 mV at every corner and Vref.)
 * Every replica is made of whole fingers of the device it copies (the lv NMOS narrow-width
 * effect in weak inversion makes W-scaled copies 2x off at 1 um).
-* Supply current at tt (scratch bench): IREF 10 + VBP leg 15.2 + VBPC leg 10
+* Supply current at tt (scratch bench): IREF 10 + VBP leg 7.6 + VBPC leg 10
 * + VBNC leg 2.2 + VBS leg 2.1 + sink replica 8.6 + booster copy 5.2 + VBD 0.67 (before XMN5 was shortened)
-* = 54 uA (35 uA budget; the OTA's half-tail replica and the core's branch replica, 12.7 uA,
+* = 46 uA (35 uA budget; the OTA's half-tail replica and the core's branch replica, 12.7 uA,
 * are counted in those blocks). Bias lines and CM start-up: from a rail the folded branch
 * devices leave saturation and kick VBP, VBPC and VBN; the VBPC leg was raised from 2.7
 * to 10 uA (1/gm four times lower) and the sinks' gate area cut by four: cm_settle at tt
@@ -30,15 +30,17 @@ XMREF IREF IREF VSS VSS sg13_lv_nmos w=10.67u l=2u ng=4 as=2.828p ad=2.027p ps=1
 * VBT is IREF's gate voltage through 1 kOhm of rhigh (pin separation; with the tails'
 * 1.5 pF of gate the RC is 1.5 ns, so VBT recovers at the diode's 1/gm)
 XRBT IREF VBT VSS rhigh w=1u l=0.74u b=0
-* --- VBP: top-source replica, wide-swing PMOS cascode diode, 15.2 uA ---
-* NMOS sink (1.52 of the reference) under a cascode (gate VBNC); 15.2 uA gives VBP a
-* 1/gm of about 6 kOhm on about 2 pF of top, tail and load gates (tau about 12 ns)
-XMN1 N1 IREF VSS VSS sg13_lv_nmos w=16.26u l=2u ng=6 as=3.902p ad=3.089p ps=24.56u pd=18.54u
-XMN1C VBP VBNC N1 VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* four 3.43u/1u fingers of the top sources (21 fingers, 80 uA); its Vsd is the top's,
+* --- VBP: top-source replica, wide-swing PMOS cascode diode, 7.6 uA ---
+* NMOS sink (0.76 of the reference) under a cascode (gate VBNC); 7.6 uA gives VBP a
+* 1/gm of about 12 kOhm on about 2 pF of top, tail and load gates (tau about 24 ns).
+* Halved from 15.2 uA for the supply (449 uA at tt with it, limit 450): VBP's speed
+* matters less for cm_settle than VBPC's and VBN's (doubling this leg gained little)
+XMN1 N1 IREF VSS VSS sg13_lv_nmos w=8.13u l=2u ng=3 as=1.951p ad=1.951p ps=12.28u pd=12.28u
+XMN1C VBP VBNC N1 VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* two 3.43u/1u fingers of the top sources (21 fingers, 80 uA); its Vsd is the top's,
 * set by a cascode copy at the OTA cascode's current density (gate VBPC)
-XMP1 TR1 VBP VDD VDD sg13_lv_pmos w=13.72u l=1u ng=4 as=3.636p ad=2.607p ps=22.7u pd=15.24u
-XMP1C VBP VBPC TR1 VDD sg13_lv_pmos w=40.64u l=0.5u ng=8 as=9.246p ad=7.722p ps=54.44u pd=43.68u
+XMP1 TR1 VBP VDD VDD sg13_lv_pmos w=6.86u l=1u ng=2 as=2.332p ad=1.303p ps=15.08u pd=7.62u
+XMP1C VBP VBPC TR1 VDD sg13_lv_pmos w=20.32u l=0.5u ng=4 as=5.385p ad=3.861p ps=32.6u pd=21.84u
 * --- VBPC: long PMOS diode, 10 uA; Vsg about Vsd_top + Vsg_cascode = 0.2 + 0.48 V ---
 * 4 fingers each (was 1, 2.7 uA): the OTA cascodes' gates kicked VBPC by 230 mV at a CM
 * start-up from VDD and it took 100 ns to come back; 1/gm is now about 4x lower

@@ -59,13 +59,22 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
     (`signoff sim ... trim` at ss_cold, ff_cold and ff_hot). A unit that tracks gm_in
     (DR-10) would remove the spread; not built yet.
 
-13. **CM error at +-150 mV per output (the project's row cm_swing, DR-13): not met.**
+13. **Supply current 449.1 uA at tt against the 450 uA limit.** Symptom: `signoff run`
+    (clean clone, 2026-12-25) after the core's second pass: every binding row met, the supply
+    within 0.9 uA of its limit (the target is 410 uA). Cause: the bias generator takes about
+    54 uA against its 35 uA budget (the VBPC leg raised to 10 uA for cm_settle, a 15.2 uA
+    VBP leg, the booster copy), and the replicas moved into the core and OTA add 12.7 uA.
+    Fix, partial: the VBP leg halved to 7.6 uA: 441.4 uA at tt (`signoff sim ... main`), at
+    the price of cm_settle, whose worst case went from 63.7 to 88.8 ns (ff_hot, from VDD,
+    Vref 0.60; limit 100 ns). Still open: a lower branch current (30 uA of the top sources'
+    80) would give back supply, noise and margin; not tried yet.
+14. **CM error at +-150 mV per output (the project's row cm_swing, DR-13): not met.**
     Symptom: `cmdc.err_swing_mv` 17.3 / 26.4 mV at tt (first cut), 10.8 to 42.2 mV over the
     corners after the core's second pass (`signoff sim ... cmdc`, every corner), limit 3 mV;
     worst in the cold, where the pairs switch more sharply. Cause, as far as found: at
     +-150 mV per output the weak-inversion DDA pairs are fully steered and gm_cm falls to
     about 6 % of its rest value (DR-9), so an imbalance of about 0.5 uA that appears at the
-    swing moves the CM by tens of mV. Attempts, each recorded here:
+    swing moves the CM by tens of mV; attempt 3 found where it comes from. Attempts:
     1. Moderate-inversion DDA devices (30 -> 10 um wide, the first designer's variant):
        -17 mV at tt, Vref 0.60, but the error at rest moved by 79 mV and the CM loop gain
        fell by about 30 %: not adopted.
@@ -74,25 +83,37 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
        bound of the rhigh replica that the second review suggests): 19.5 mV at tt and
        39.2 mV at ss_cold, Vref 0.55 (scratch copy of `cmdc`): the network's 0.47 uA is
        not the main term.
-    3. Ideal 100 uA DDA tails in place of the NMOS tails (scratch copy of the same run,
-       tt): 29.1 mV at the swing against 6.8 mV at rest (the ideal tails' current differs
-       from the real ones'): the tails' output resistance is not the main term either.
-    Analysis: holding 3 mV needs gm_cm of about 0.24 mS per output at the swing; a
-    moderate-inversion or degenerated pair at the same 100 uA gives about 0.13 mS there and
-    halves gm_cm at rest, which cm_settle needs; twice the DDA current is over the supply
-    limit. Open: in signoff/pending, with its best figure.
+    3. Ideal DDA tails (scratch copy of the same run, tt, Vref 0.55). With ideal 100 uA
+       tails: 29.1 mV at the swing against 6.8 mV at rest, which first looked like no gain;
+       but 100 uA is not the real tails' 94.16 uA, and the loop must then bring the sense
+       sum down from 100 uA with the little gm left at the swing. With ideal tails of the
+       real current, 94.16 uA: 5.84 mV at the swing (1.06 mV at rest); adding the ideal
+       network canceller of attempt 2: 0.43 mV. Currents probed at the swing (0 V sources in
+       a scratch copy): the steered pair's tail rises from 94.2 to 98.0 uA as its source
+       node rises with the sense gate (the tails' VA is about 2.5 V), and all of it flows
+       through the sense device: the loop must pull the CM down until the reference device
+       takes it back. So the two terms are the DDA tails' output resistance (about 18 of the
+       23.5 mV at tt) and the network's CM current (about 5 mV).
+    Analysis: a fix needs both a DDA tail with an output resistance some 20 times higher
+    and a replica of the network's CM current that tracks within about 10 %. A cascode on
+    the tails does not fit: the DDA source node sits at Vref - Vgs, about 0.25 V at tt and
+    Vref 0.55, less at ss_cold, and a tail plus a cascode need about 0.2 V with margin; a
+    longer tail (VA goes as L) at the same W/L multiplies the gate area on VBT, which
+    cm_settle needs light. Wider linear range (moderate inversion, degeneration) at the same
+    100 uA halves gm_cm at rest, which cm_settle and cm_static need; twice the DDA current
+    is over the supply limit. Open: in signoff/pending, with its best figure.
 
 ## Trim DAC and network
 
-14. **Cf from the lumped formula did not cancel the input pole.** Symptom: the feedback factor
+15. **Cf from the lumped formula did not cancel the input pole.** Symptom: the feedback factor
    VN/OP fell from 0.20 to 0.14 at 12 MHz, -11 deg at 5 MHz (scratch AC run, tt). Cause:
    rhigh's own capacitance to substrate, about 14 fF per 1 um wide unit (58 fF spread along
    each Rf), which Rf Cf = Rin Cin leaves out. Fix: Cf 37.5 -> 55 fF (6 um square cap_cmim).
-15. **Resistor ratio mismatch too large at the minimum width.** Symptom: at w = 0.5 um the
+16. **Resistor ratio mismatch too large at the minimum width.** Symptom: at w = 0.5 um the
    unit's sigma is 1.17 % (100 instances, res_typ_mismatch, seed 11), a gain sigma of about
    0.04 against the 3.90 to 4.10 window over 30 samples. Cause: the kit's rhigh mismatch goes
    as 1/w and does not shrink with length. Fix: w = 1 um (gain sigma 0.016, 40 networks).
-16. **9.2 pF of DAC gates on VBD.** Symptom: fed from VDD-high by the 0.64 uA diode alone, the
+17. **9.2 pF of DAC gates on VBD.** Symptom: fed from VDD-high by the 0.64 uA diode alone, the
    DAC current reaches 99 % of its final value 7.5 us after the bias starts (scratch run, tt).
    Cause: 126 half-unit gates of 10 um2 each on one weak diode. In the IP, VBD starts from 0 V
    at power-up and the diode pulls it up with a large Vsg, which is fast; the whole-IP run
@@ -100,16 +121,16 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
 
 ## Comparator and logic
 
-17. **NAND SR latch hung directly on the StrongARM outputs.** Symptom: wrong decisions at
+18. **NAND SR latch hung directly on the StrongARM outputs.** Symptom: wrong decisions at
     +-1 mV at tt (Q stuck at 0). Cause: the latch loads the two outputs unequally, depending on
     the state that it holds. Fix: an equal inverter on each output, then a NOR SR latch.
-18. **Q glitch on a repeated 0.1 mV decision.** Symptom: Q dropped briefly low while resolving.
+19. **Q glitch on a repeated 0.1 mV decision.** Symptom: Q dropped briefly low while resolving.
     Cause: the losing node dips to about 0.53 V, below the mid-supply switching point, so set
     and reset both asserted. Fix: decision inverters with a low switching point.
 
 ## Benches
 
-19. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
+20. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
     with 'ambiguous output redirect', and a measurement wrote a file named `1`. Cause: in
     ngspice's control language `>` redirects; comparisons in `let` need `gt`. Fix: `gt` in
     every `let`; `>` only inside `if`.
