@@ -10,24 +10,6 @@ misfold cmdc: static output common-mode error of the IP as used
 .control
 set num_threads=1
 dc vdiff -0.075 0.075 0.075
-let cm_mv = 1000*((v(outp)+v(outn))/2 - v(vref))
-let dout_mv = 1000*(v(outp)-v(outn))
-let errs = abs(cm_mv)
-let err_mv = errs[1]
-let err_neg = errs[0]
-let err_pos = errs[2]
-let err_swing_mv = vecmax(errs)
-let dout_neg_mv = dout_mv[0]
-let dout_0_mv = dout_mv[1]
-let dout_pos_mv = dout_mv[2]
-let cm_signed_mv = cm_mv[1]
-echo "cm_signed_mv = $&cm_signed_mv"
-echo "dout_neg_mv = $&dout_neg_mv"
-echo "dout_0_mv = $&dout_0_mv"
-echo "dout_pos_mv = $&dout_pos_mv"
-echo "err_swing_neg_mv = $&err_neg"
-echo "err_swing_pos_mv = $&err_pos"
-echo "err_mv = $&err_mv"
-echo "err_swing_mv = $&err_swing_mv"
 .endc
+.include $ROOT/benches/cm_errors.inc
 .end

@@ -58,38 +58,10 @@ Rinn inn_s inn 1k
 .control
 set num_threads=1
 tran 0.5n 6u 0 2n
-let vth = v(vdd)/2
-let vdiff_out = v(outp) - v(outn)
-let vdiff_in = v(inp) - v(inn)
-meas tran t_en when v(en)=0.6 rise=1
-meas tran t_done when v(done)=0.6 rise=1
-let done_us = (t_done - t_en)*1e6
-meas tran vo_before avg vdiff_out from=2.6u to=2.7u
-meas tran vo_after avg vdiff_out from=4.8u to=4.9u
-meas tran vo_step avg vdiff_out from=5.9u to=6.0u
-meas tran vi_after avg vdiff_in from=4.8u to=4.9u
-meas tran vi_step avg vdiff_in from=5.9u to=6.0u
-meas tran isup avg i(vsup) from=4.5u to=4.9u
-meas tran cmpen_after max v(cmpen) from=4.5u to=6.0u
-let offset_before_mv = abs(vo_before)/4*1000
-let offset_after_mv = abs(vo_after)/4*1000
-let offset_before_signed_mv = vo_before/4*1000
-let offset_after_signed_mv = vo_after/4*1000
-let gain = (vo_step - vo_after)/(vi_step - vi_after)
-let idd_ua = -isup*1e6
-* the final code, read from the logic's pins at 4.9 us
-meas tran s_f find v(sgn) at=4.9u
-meas tran m0_f find v(m0) at=4.9u
-meas tran m1_f find v(m1) at=4.9u
-meas tran m2_f find v(m2) at=4.9u
-meas tran m3_f find v(m3) at=4.9u
-meas tran m4_f find v(m4) at=4.9u
-meas tran m5_f find v(m5) at=4.9u
-let vh = v(vdd)[length(v(vdd))-1]/2
-let mag_f = (m0_f gt vh) + 2*(m1_f gt vh) + 4*(m2_f gt vh) + 8*(m3_f gt vh) + 16*(m4_f gt vh) + 32*(m5_f gt vh)
-let sgn_f = s_f gt vh
+.endc
+.include $ROOT/benches/main_figures.inc
+.control
 * the last decision: CLK's last fall before DONE, then the latch nodes VDD/2 apart
-let vdd_end = v(vdd)[length(v(vdd))-1]
 let clkn = v(clk)/vdd_end
 let latn = abs(v(xamp.xcmp.lp) - v(xamp.xcmp.ln))/vdd_end
 let t_from = t_done - 90n
@@ -97,19 +69,5 @@ meas tran t_ev when clkn=0.5 fall=1 from=$&t_from
 meas tran t_dec when latn=0.5 rise=1 from=$&t_ev
 let cmp_last_ns = (t_dec - t_ev)*1e9
 echo "cmp_last_ns = $&cmp_last_ns"
-echo "code_sgn = $&sgn_f"
-echo "code_mag = $&mag_f"
-echo "cmpen_after_v = $&cmpen_after"
-echo "offset_before_signed_mv = $&offset_before_signed_mv"
-echo "offset_after_signed_mv = $&offset_after_signed_mv"
-if t_done > 4.8u
-  echo "main: DONE came after 4.8 us, inside the windows that read the offset and the step"
-else
-  echo "gain = $&gain"
-  echo "offset_before_mv = $&offset_before_mv"
-  echo "offset_after_mv = $&offset_after_mv"
-  echo "idd_ua = $&idd_ua"
-end
-echo "done_us = $&done_us"
 .endc
 .end

@@ -103,6 +103,75 @@ def settle_cases():
           "ok=%s figs=%s" % (ok, figs))
 
 
+def trim_cases():
+    base = read("trim_linear.sp")
+    figs, log, ok = run_deck("trim_linear", base)
+    check("trim: odd step 0.5, positive end the smaller (16.0 of 16.0 / 17.325), slope -1",
+          ok and near(figs.get("step_max_mv"), 0.5, 1e-6) and near(figs.get("range_mv"), 16.0, 1e-6)
+          and near(figs.get("range_neg_mv"), 17.325, 1e-6) and figs.get("slope_sign") == -1.0, str(figs))
+    # the mirror: stretch on the positive side, odd step on the negative side
+    mirror = base.replace("  if c < 0\n    let o = -0.275*c", "  if c > 0\n    let o = -0.275*c").replace(
+        "  if c > 9\n    let o = o - 0.25", "  if c < -9\n    let o = o + 0.25")
+    figs, log, ok = run_deck("trim_mirror", mirror)
+    check("trim mirrored: negative end the smaller (16.0 of 17.325 / 16.0), step 0.5",
+          ok and near(figs.get("range_mv"), 16.0, 1e-6) and near(figs.get("range_pos_mv"), 17.325, 1e-6)
+          and near(figs.get("step_max_mv"), 0.5, 1e-6), str(figs))
+    # a DAC of the other sign
+    flipped = base.replace("  let off_mv[c + 63] = o", "  let off_mv[c + 63] = -o")
+    figs, log, ok = run_deck("trim_flipped", flipped)
+    check("trim of the other sign: slope_sign +1", ok and figs.get("slope_sign") == 1.0, str(figs))
+    # a run that did not reach every code
+    short = base.replace("while c < 64", "while c < 63")
+    figs, log, ok = run_deck("trim_short", short)
+    check("trim with 126 codes prints no figure", "range_mv" not in figs and "step_max_mv" not in figs,
+          str(figs))
+
+
+def cm_error_cases():
+    base = read("cm_errors_linear.sp")
+    figs, log, ok = run_deck("cm_errors", base)
+    check("cm errors: 1 mV at rest, 4 mV at the positive end (ends 2 and 4)",
+          ok and near(figs.get("err_mv"), 1.0, 1e-6) and near(figs.get("err_swing_mv"), 4.0, 1e-6)
+          and near(figs.get("err_swing_neg_mv"), 2.0, 1e-6), str(figs))
+    mirror = base.replace("0.040*v(vdiff)", "-0.040*v(vdiff)")
+    figs, log, ok = run_deck("cm_errors_mirror", mirror)
+    check("cm errors mirrored: 4 mV at the negative end (ends 4 and 2)",
+          ok and near(figs.get("err_swing_mv"), 4.0, 1e-6) and near(figs.get("err_swing_pos_mv"), 2.0, 1e-6),
+          str(figs))
+    five = base.replace("dc vdiff -0.075 0.075 0.075", "dc vdiff -0.075 0.075 0.0375")
+    figs, log, ok = run_deck("cm_errors_five", five)
+    check("cm errors on a five-point sweep print no figure", "err_mv" not in figs, str(figs))
+
+
+def main_cases():
+    base = read("main_synthetic.sp")
+    figs, log, ok = run_deck("main_synthetic", base)
+    check("main figures: gain 4.024, offsets 2.0 / 0.3 mV, done 2.97 us, 500 uA, code +37",
+          ok and near(figs.get("gain"), 4.024, 1e-3) and near(figs.get("offset_before_mv"), 2.0, 1e-3)
+          and near(figs.get("offset_after_mv"), 0.3, 1e-3) and near(figs.get("done_us"), 2.97, 2e-3)
+          and near(figs.get("idd_ua"), 500.0, 0.5) and figs.get("code_mag") == 37.0
+          and figs.get("code_sgn") == 1.0, str(figs))
+    mirror = base.replace(
+        "Vop outp 0 pwl(0 0.554 3u 0.554 4u 0.5494 5.2u 0.5494 5.3u 0.65)",
+        "Vop outp 0 pwl(0 0.546 3u 0.546 4u 0.5506 5.2u 0.5506 5.3u 0.6512)").replace(
+        "Von outn 0 pwl(0 0.546 3u 0.546 4u 0.5506 5.2u 0.5506 5.3u 0.45)",
+        "Von outn 0 pwl(0 0.554 3u 0.554 4u 0.5494 5.2u 0.5494 5.3u 0.4512)")
+    figs, log, ok = run_deck("main_mirror", mirror)
+    check("main figures mirrored: the same magnitudes, signs swapped",
+          ok and near(figs.get("offset_before_mv"), 2.0, 1e-3) and near(figs.get("offset_after_mv"), 0.3, 1e-3)
+          and near(figs.get("offset_before_signed_mv"), -2.0, 1e-3)
+          and near(figs.get("offset_after_signed_mv"), 0.3, 1e-3), str(figs))
+    late = base.replace("pwl(0 0 4.1995u 0 4.2005u 1.2)", "pwl(0 0 4.8495u 0 4.8505u 1.2)")
+    figs, log, ok = run_deck("main_late_done", late)
+    check("main with DONE at 4.85 us: done_us 3.62 only, no gain or offsets",
+          ok and near(figs.get("done_us"), 3.62, 2e-3) and "gain" not in figs
+          and "offset_after_mv" not in figs, str(figs))
+    never = base.replace("pwl(0 0 4.1995u 0 4.2005u 1.2)", "0")
+    figs, log, ok = run_deck("main_no_done", never)
+    check("main with no DONE: the run fails and prints no gain or done_us",
+          (not ok) and "gain" not in figs and "done_us" not in figs, "ok=%s figs=%s" % (ok, figs))
+
+
 def main():
     if shutil.which("ngspice") is None:
         print("FAIL: ngspice is not on PATH")
@@ -111,6 +180,9 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     tian_cases()
     settle_cases()
+    trim_cases()
+    cm_error_cases()
+    main_cases()
     passed = sum(1 for _, c in RESULTS if c)
     failed = len(RESULTS) - passed
     print("%d passed, %d failed" % (passed, failed))
