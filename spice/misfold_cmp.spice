@@ -8,7 +8,11 @@
 *   made inside the block.  Otherwise EV = 0: the StrongARM is precharged
 *   (no static current) and the NOR SR latch holds the last decision, so a
 *   decision made in a low phase is held through the next rising edge, where
-*   the logic samples Q.
+*   the logic samples Q.  While EN is low the latch is held reset (Q = 0):
+*   the output is defined from power-up and after DONE, and the IP's DC
+*   operating point is unique (a holding latch has two stable states and a
+*   metastable one, and the trim bench's operating points failed without it:
+*   design failures, comparator and logic, item 20).
 *
 * Signal path: INP high -> M1 draws more -> DP, then LN, fall first ->
 *   LN = 0, LP = 1 -> SN = 1 sets the NOR SR latch -> QL = 1 -> Q = 1.
@@ -22,7 +26,8 @@
 .subckt misfold_cmp VDD VSS INP INN CLK EN Q
 
 * ---- clock gating: EV = CLK low AND EN high --------------------------------
-* ENB = not EN; minimum inverter, EN is a slow level.
+* ENB = not EN; minimum inverter, EN is a slow level (it drives the NOR below
+* and the latch's reset, about 4 fF of gates).
 XMI1P ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * EV = NOR(CLK, ENB).  Series PMOS 2 um: EV drives the tail (2 um) and four
@@ -70,17 +75,23 @@ XMDNP SN LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMDNN SN LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDPP SP LP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDPN SP LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* NOR SR latch, set = SN (INP won), reset = SP:
-*   QLB = NOR(SN, QL), QL = NOR(SP, QLB).  SN = SP = 0 (precharge): hold.
+* NOR SR latch, set = SN (INP won), reset = SP or ENB (comparator disabled):
+*   QLB = NOR(SN, QL), QL = NOR(SP, QLB, ENB).  SN = SP = 0 (precharge) and
+*   EN high: hold.  EN low: QL = 0, QLB = 1, Q = 0.
 * Series PMOS 1 um, parallel NMOS 0.3 um: minimum gates, the latch only holds.
+* ENB's PMOS at the VDD end of QL's stack: EN is a slow level, and a third
+* series 1 um PMOS slows QL's rise by about a third of a gate delay (tens of
+* ps against a 50 ns low phase).
 XMS1PA SX1 SN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1PB QLB QL SX1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1NA QLB SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS1NB QLB QL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS2PA SX2 SP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2PC SX3 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2PA SX2 SP SX3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2PB QL QLB SX2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2NA QL SP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS2NB QL QLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2NC QL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- output buffer: two inverters, Q = QL --------------------------------
 * First stage minimum (light load on QL), second drives the pin and the
@@ -103,6 +114,7 @@ Cw_SN SN VSS 1f     $ estimated wire load
 Cw_SP SP VSS 1f     $ estimated wire load
 Cw_SX1 SX1 VSS 1f   $ estimated wire load
 Cw_SX2 SX2 VSS 1f   $ estimated wire load
+Cw_SX3 SX3 VSS 1f   $ estimated wire load
 Cw_QL QL VSS 2f     $ estimated wire load
 Cw_QLB QLB VSS 2f   $ estimated wire load
 Cw_QB QB VSS 1f     $ estimated wire load

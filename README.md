@@ -40,7 +40,7 @@ CMP = 1 when OUTP > OUTN.
 | misfold_core | spice/misfold_core.spice | OTA + CMFB: the unit that will be drawn |
 | misfold_bias | spice/misfold_bias.spice | every bias from IREF; replicas that hold the CM current balance |
 | misfold_trimdac | spice/misfold_trimdac.spice | sign + 6 bits, CM-neutral half cells, own switch drivers (typed out by spice/gen_trimdac.py) |
-| misfold_cmp | spice/misfold_cmp.spice | StrongARM + SR latch; evaluates while CLK is low and CMPEN high |
+| misfold_cmp | spice/misfold_cmp.spice | StrongARM + NOR SR latch; evaluates while CLK is low and CMPEN high; Q held at 0 while CMPEN is low |
 | misfold_fbnet | spice/misfold_fbnet.spice | rhigh units: Rin 1, Rf 4 in series; Cf in cap_cmim |
 | misfold_amp | spice/misfold_amp.spice | the whole analog IP |
 | misfold_cal | rtl/misfold_cal.sv | the SAR calibration (16-clock wait, sign, six bits, DONE at 30 clocks); rtl/misfold_cal_cosim.sv wraps it for d_cosim |

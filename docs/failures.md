@@ -128,9 +128,33 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
     Cause: the losing node dips to about 0.53 V, below the mid-supply switching point, so set
     and reset both asserted. Fix: decision inverters with a low switching point.
 
+20. **The idle comparator's holding latch made the IP's DC operating point ambiguous.**
+    Symptom: in `.ci/run` on a clean clone (2026-12-25, commit de1cdd7) the trim bench at
+    ss_cold stopped with 'Transient op failed, timestep too small' at code +8 (gmin and source
+    stepping failed too); a DC sweep of the code at tt stopped the same way at code -27 (signoff
+    sim trim, tt). With the comparator taken out of a copy of the deck the sweep needed no gmin
+    stepping at all; with its inputs held at a fixed 0.55 V it still did, so the trouble is
+    inside the comparator. Cause: with EN low the NOR SR latch holds, and a holding latch has
+    two stable states and a metastable one: stepping from zero supply can land anywhere among
+    them. Fix: the latch is held reset while EN is low (QL = NOR(SP, QLB, ENB)), so Q = 0 when
+    idle and the DC solution is unique; all 127 codes then converge at tt and ss_cold (signoff
+    sim trim, 2026-12-25), and at ss_hot, ff_cold and ff_hot too. Each code still needs
+    ngspice's gmin stepping (a code that changes no pin converges at once; one that flips a
+    pin does not), and the bench takes about 7 min at tt and 22 min at ff_hot: its cause is
+    not found yet. Looked at and ruled out, each on a ten-code sweep at tt: a tighter
+    pivoting (pivrel, pivtol), the KLU solver, a shorter iteration limit, reltol 1e-3, a
+    nodeset on the StrongARM's tail, and taking out any one of the comparator's four parts
+    (gating, StrongARM, decision inverters, latch and buffer); linear pin ramps between
+    codes in tenths of a code still fell back on 13 of 91 points.
+
 ## Benches
 
-20. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
+21. **`>` in an ngspice `let` is an output redirection.** Symptom: the main bench stopped
     with 'ambiguous output redirect', and a measurement wrote a file named `1`. Cause: in
     ngspice's control language `>` redirects; comparisons in `let` need `gt`. Fix: `gt` in
     every `let`; `>` only inside `if`.
+22. **One operating point from zero for each trim code.** Symptom: the trim bench ran 127
+    separate `op` analyses, each from zero, and one failing code stopped the figures (failure
+    20). Fix: one `.dc` sweep of a code node that the bench decodes to SGN and M5..M0 through
+    1 kOhm, as the logic pins were driven before; each code starts from the last one's solution,
+    and a sweep that stops early leaves fewer than 127 codes and no figure.
