@@ -46,8 +46,13 @@ Rrst rst_s rst_n 1k
 Ven en_s 0 pwl(0 0 1.23u 0 1.231u {vdd})
 Ren en_s en 1k
 * the source: common mode 0.20 V, both inputs held until after DONE, then +-25 mV
-* (50 mV differential) with 1 ns edges; 1 kOhm source resistance per side
-Vinp inp_s 0 pwl(0 0 0.1u 0 1.1u 0.2 5.0u 0.2 5.001u 0.225)
+* (50 mV differential) with 1 ns edges; 1 kOhm source resistance per side. The source has
+* an offset of its own, INP 10 uV above INN: no source is balanced exactly, and with
+* exactly equal inputs and no mismatch the comparator's first decision is metastable and
+* ngspice's time step collapses (design failures, benches, item 23). The offsets printed
+* include these 10 uV (0.01 mV either way); the gain, a difference of two
+* states, does not.
+Vinp inp_s 0 pwl(0 0 0.1u 0 1.1u 0.20001 5.0u 0.20001 5.001u 0.22501)
 Vinn inn_s 0 pwl(0 0 0.1u 0 1.1u 0.2 5.0u 0.2 5.001u 0.175)
 Rinp inp_s inp 1k
 Rinn inn_s inn 1k

@@ -158,3 +158,14 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
     20). Fix: one `.dc` sweep of a code node that the bench decodes to SGN and M5..M0 through
     1 kOhm, as the logic pins were driven before; each code starts from the last one's solution,
     and a sweep that stops early leaves fewer than 127 codes and no figure.
+23. **The whole IP's run at ss_cold stopped at the first decision.** Symptom: in `.ci/run`
+    on a clean clone (2026-12-25, commit 4f7de5d) `main` at ss_cold stopped with 'Timestep
+    too small' at 2.954 us, in the first low clock phase after CMPEN rose: LN and LP both at
+    0.48 V, SN and SP both rising, the StrongARM stuck half way (a run saving the comparator's
+    nodes up to that time). Cause: no mismatch and exactly equal inputs: the amplifier's
+    outputs are equal to the last digit, the decision is metastable, and only numerical
+    noise can settle it. The run before the comparator's latch reset (failure 20) had
+    passed; with a decision that rests on numerical noise, a small change of the circuit
+    can tip it either way. Fix: the bench's source has an offset of its own, INP 10 uV above INN, as a
+    real source does; the offsets printed include it (0.01 mV). `main` at ss_cold then
+    completes (signoff sim main, ss_cold, 2026-12-25: gain 3.968, DONE at 2.97 us).
