@@ -17,6 +17,9 @@ set num_threads=1
 dc vcode -63 63 1
 let off_mv = 1000*(v(outp)-v(outn))/4
 let ncodes = length(off_mv)
+* the whole curve, offset against code, for the datasheet and for reading a point against
+* its neighbours
+print off_mv
 echo "trim_codes = $&ncodes"
 .endc
 .include $ROOT/benches/trim_figures.inc

@@ -9,9 +9,9 @@
 *   (no static current) and the NOR SR latch holds the last decision, so a
 *   decision made in a low phase is held through the next rising edge, where
 *   the logic samples Q.  While EN is low the latch is held reset (Q = 0):
-*   the output is defined from power-up and after DONE, and the IP's DC
-*   operating point is unique (a holding latch has two stable states and a
-*   metastable one, and the trim bench's operating points failed without it:
+*   the output is defined from power-up and after DONE, and the idle latch
+*   has one DC state (a holding latch has two stable states and a metastable
+*   one, and the trim bench's operating points failed without the reset:
 *   design failures, comparator and logic, item 20).
 *
 * Signal path: INP high -> M1 draws more -> DP, then LN, fall first ->

@@ -47,7 +47,46 @@ CMP = 1 when OUTP > OUTN.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `signoff run signoff/misfold.toml` inside `.ci/run` on a
+clean clone of commit 44170c1, 2026-12-25 (verdict SIGNOFF OPEN: all that failed is on the
+pending list). Every row is judged on the schematic: the core is not drawn yet. The corners
+are the specification's (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 and 85 C); rows
+with Vref run at 0.55 and 0.60 V, cm_settle from both rails; offset rows run the 30
+fixed-seed mismatch samples at tt. cm_swing is the project's own row (review table, DR-13);
+offset_before_trim, noise and hd3 are stretch rows, which gate nothing.
+
+| row | limit | at tt | over the corners run: least to greatest (worst at) | netlist | status |
+|---|---|---|---|---|---|
+| dc_gain | >= 60 dB | 67.95 (vref=0.55), 67.27 (vref=0.6) | 61.98 to 70.89 (worst at ss_hot vref=0.6) | schematic | met on the schematic |
+| ugb | >= 40 MHz | 128.1 (vref=0.55), 128.4 (vref=0.6) | 104.8 to 158.3 (worst at ss_hot vref=0.55) | schematic | met on the schematic |
+| cm_settle | <= 100 ns | 35.52 (from_vdd=0 vref=0.55), 35.28 (from_vdd=0 vref=0.6), 71.98 (from_vdd=1 vref=0.55), 73.72 (from_vdd=1 vref=0.6) | 32.22 to 88.78 (worst at ff_hot from_vdd=1 vref=0.6) | schematic | met on the schematic |
+| cm_static | <= 3 mV | 1.06 (vref=0.55), 1.207 (vref=0.6) | 0.8654 to 2.025 (worst at ff_hot vref=0.6) | schematic | met on the schematic |
+| offset_after_cal | <= 3 mV | 0.04634 to 1.802 over the 30 samples | the mismatch samples at tt | schematic | met on the schematic |
+| cal_time | <= 10 us | 2.971 | 2.971 to 2.971 (worst at tt) | schematic | met on the schematic |
+| supply_current | <= 450 uA | 441.4 | tt only | schematic | met on the schematic |
+| trim_step | <= 0.4 mV | 0.2656 | 0.2065 to 0.3146 (worst at ff_hot) | schematic | met on the schematic |
+| trim_range | >= 12 mV | 16.62 | 12.93 to 19.61 (worst at ss_cold) | schematic | met on the schematic |
+| main_tt | >= 3.9 and <= 4.1 V/V | 3.958 | tt only | schematic | met on the schematic |
+| main | >= 3.9 and <= 4.1 V/V | 3.958 | 3.936 to 3.968 (worst at ff_hot) | schematic | met on the schematic |
+| dm_stability | >= 60 deg | 73.11 | 62.63 to 82.28 (worst at ff_hot) | schematic | met on the schematic |
+| cm_stability | >= 45 deg | 66.07 | 64.58 to 74.22 (worst at ss_cold) | schematic | met on the schematic |
+| model_ugb | <= 15 % | not measured | | | not measured; pending |
+| logic_bench | <= 0 | not measured | | | not measured; pending |
+| logic_reset | <= 0 | not measured | | | not measured; pending |
+| flow_route | <= 0 | not measured | | | not measured; pending |
+| flow_setup_slow | >= 0 ns | not measured | | | not measured; pending |
+| flow_hold_slow | >= 0 ns | not measured | | | not measured; pending |
+| flow_setup_fast | >= 0 ns | not measured | | | not measured; pending |
+| flow_hold_fast | >= 0 ns | not measured | | | not measured; pending |
+| offset_before_trim | <= 12 mV (stretch) | 0.1698 to 3.729 over the 30 samples | the mismatch samples at tt | schematic | met on the schematic (stretch) |
+| noise | <= 20 nV/rtHz (stretch) | 26.53 | 22.11 to 30.31 (worst at ss_hot) | schematic | missed on the schematic (stretch) |
+| hd3 | <= -60 dBc (stretch) | not measured | | | not measured (stretch) |
+| cm_swing | <= 3 mV | 23.45 (vref=0.55), 22.93 (vref=0.6) | 11.53 to 42.25 (worst at ss_cold vref=0.6) | schematic | missed on the schematic; pending |
+
+Not met yet, each with its reason in `signoff/pending`: cm_swing (the CM error at +-150 mV
+per output), the stretch row noise; not built yet: the model (model_ugb, hd3), the logic bench
+(logic_bench, logic_reset), the flow (flow_*), and the drawn core, so no row is judged on the
+extracted core yet.
 
 ## Tools this project needs
 

@@ -140,12 +140,20 @@ Scratch runs were plain ngspice decks at the corner named; rows of the specifica
     idle and the DC solution is unique; all 127 codes then converge at tt and ss_cold (signoff
     sim trim, 2026-12-25), and at ss_hot, ff_cold and ff_hot too. Each code still needs
     ngspice's gmin stepping (a code that changes no pin converges at once; one that flips a
-    pin does not), and the bench takes about 7 min at tt and 22 min at ff_hot: its cause is
+    pin does not), and the bench takes about 7 min at tt and 13.5 to 17 min at ff_hot: its cause is
     not found yet. Looked at and ruled out, each on a ten-code sweep at tt: a tighter
     pivoting (pivrel, pivtol), the KLU solver, a shorter iteration limit, reltol 1e-3, a
     nodeset on the StrongARM's tail, and taking out any one of the comparator's four parts
     (gating, StrongARM, decision inverters, latch and buffer); linear pin ramps between
     codes in tenths of a code still fell back on 13 of 91 points.
+    At ff_hot two codes also failed gmin and source stepping, and ngspice solved them by its
+    transient operating point (signoff's run reports this as a note). Read against their
+    neighbours (signoff sim trim --corner ff_hot, 2026-12-25, the bench printing the whole
+    curve): the design has no mismatch at a corner, so the offset at -k must be minus the
+    offset at +k, and every pair agrees within 0.2 uV except code -53, 2.0 uV away from its
+    mirror. That one point sets the ff_hot step_max of 0.3146 mV; without it the largest
+    step is 0.3135 mV (codes 62 to 63). Both are under the 0.4 mV limit, and the printed
+    figure is the larger.
 
 ## Benches
 
