@@ -117,7 +117,7 @@ measurements' own tests (`tests/cases/`) · `docs/` review table, design failure
 ## Notes for the user
 
 - The feedback network's resistors are large (Rin 150 kOhm): Rin alone adds about
-  50 nV/rtHz at the input; the noise row states the OTA's own noise, resistors excluded.
+  50 nV/rtHz at the input (by hand: sqrt(4kT x 150 kOhm) at 300 K); the noise row states the OTA's own noise, resistors excluded.
 - The trim DAC's unit current is fixed by IREF, while the input pair's gm follows
   temperature: a code found at one temperature drifts at another (review table, DR-10).
   Re-calibrate after a temperature change.
