@@ -1,8 +1,12 @@
 # misfold: design failures
 
 Each failure met while designing, with its symptom, cause and fix (or that it is still open).
-Scratch runs were plain ngspice decks at the corner named; rows of the specification name the
-`signoff` run that showed them.
+All of it was run on 2026-12-25. A figure that names a `signoff` run (`signoff sim ...` or
+`.ci/run`) comes from that run on the committed benches. A figure that names none comes from a
+scratch ngspice deck run while the block was being designed, at the corner that the item
+names (an item that names no corner did not record it); those decks were not committed, and
+their figures are the design's state at that time, not the current design's, whose figures
+are in the README's table of results.
 
 ## Core (OTA + CMFB) and bias
 
