@@ -1,30 +1,44 @@
-# misfold: build and check.
-#   make          builds everything that is built from source (the calibration logic's
-#                 Verilator object for ngspice's d_cosim)
-#   make main     the whole-IP transient at tt: powers up, calibrates, passes a step
-#   make check    the project's own tests, then `signoff run` on each configuration
-#   make crossings  each block's shortest bench at the specification's crossings (outside CI)
+# misfold build and check
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl main check tests signoff-run clean
+.PHONY: all rtl layout rules main check tests signoff-run crossings drift clean
 
-all: rtl
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl
 
+# draw the core and its picture
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+# measure LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/misfold_core.gds misfold_core
+
+# one whole-IP transient at tt, no mismatch samples
 main: rtl
-	$(SIGNOFF) sim signoff/misfold.toml main --corner tt
+	$(SIGNOFF) sim signoff/misfold.toml main --corner tt --samples 0 -j 1
 
 tests: rtl
 	bash tests/run_tests.sh
+	$(PYTHON_EXE) tests/test_rules.py
 
-signoff-run: rtl
+signoff-run: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-check: tests signoff-run
+check: tests rules signoff-run
+
+# outside CI: each bench at the crossings of the specification's ranges
+crossings: rtl
+	python3 crossings/run.py
+
+# outside CI: a code found at 27 C, held at -40 and 85 C
+drift: rtl
+	python3 crossings/drift.py
 
 clean:
 	$(MAKE) -C rtl clean

@@ -1,13 +1,13 @@
-* The static CM error figures, shared by the cmdc bench and the measurement's own test.
-* Input: the current plot is a DC sweep of three points, the differential input at -75, 0
-* and +75 mV, with the nodes outp, outn and vref. Prints err_mv (|CM - Vref| at the middle
-* point, zero differential), err_swing_mv (the larger of the two ends) and each end's own
-* error and differential output. A sweep of another length prints no figure.
+* static CM error figures
+* The current plot must be a DC sweep of the differential input at -75, 0 and +75 mV,
+* with nodes outp, outn and vref.
 .control
+* compute CM error and output
 let cm_mv = 1000*((v(outp)+v(outn))/2 - v(vref))
 let dout_mv = 1000*(v(outp)-v(outn))
 let npts = length(cm_mv)
 if npts = 3
+* take the middle point and the worse end
 let errs = abs(cm_mv)
 let err_mv = errs[1]
 let err_neg = errs[0]
@@ -17,6 +17,7 @@ if err_neg > err_pos
 else
   let err_swing_mv = err_pos
 end
+* print the figures
 let dout_neg_mv = dout_mv[0]
 let dout_0_mv = dout_mv[1]
 let dout_pos_mv = dout_mv[2]

@@ -1,12 +1,12 @@
-* Common-mode settling time, shared by the cmstep bench and the measurement's own test.
-* The deck names its outputs op and on and its reference vref, and runs 400 ns from its
-* initial condition. settle_ns is the time after which |(v(op)+v(on))/2 - v(vref)| stays
-* within 1 mV: the last crossing of 1 mV (0 if it never leaves the band). A run that ends outside the band prints the run's
-* length as a lower bound, with a line that says so.
+* common-mode settling time
+* The deck names its outputs op and on and its reference vref, and sets the initial
+* condition. settle_ns is the last time the CM error crosses 1 mV.
 .control
-* settle_ok stays 0 (in the const plot) unless the error vector was made: then no figure
+* Set settle_ok before the run, so that a failed run leaves it at 0 in the const plot.
 let settle_ok = 0
 tran 0.05n 400n
+
+* compute the CM error
 let err = abs((v(op)+v(on))/2 - v(vref))
 let n = length(err)
 let settle_ok = n gt 1
@@ -17,6 +17,10 @@ let err_start_mv = 1000*err[0]
 let err_end_mv = 1000*err[n-1]
 echo "cm_err_start_mv = $&err_start_mv"
 echo "cm_err_end_mv = $&err_end_mv"
+
+* find the last 1 mV crossing
+* A run that never leaves the band gives 0, and one that ends outside it gives the
+* run length as a lower bound.
 if vecmax(err) < 1e-3
   let settle_ns = 0
 else

@@ -1,24 +1,26 @@
-misfold cmloop: phase margin of the common-mode feedback loop, as used
-* Row cm_stability (cmloop.pm_deg). The IP's blocks as in misfold_amp, with the core built from
-* its two blocks so that the CM loop can be broken between the OTA's outputs and the CMFB's
-* sense gates (brkp, brkn): Tian's method, common-mode injection. The outputs keep their loads
-* (1 pF cap_cmim, comparator, network, wiring); the core's own wire loads are repeated here.
+misfold cmloop: common-mode loop phase margin
+
+* supply, reference current and Vref
 Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5
 Iref vdd iref 10u
 Rref vdd iref 100meg
 Vvref vref_s 0 {vref}
 Rvref vref_s vref 1k
-Xbias vdd 0 iref vbp vbpc vbnc vbn vbt vbs vbd misfold_bias
-Xota vdd 0 vp vn op on xp xn tp tn vbp vbpc vbnc vbn misfold_ota
-Xcmfb vdd 0 brkp brkn vref tp tn vbt vbs misfold_cmfb
-* misfold_core's wire loads (its shared nets and folding nodes), repeated from that file
-Cw_core_op op 0 8f
-Cw_core_on on 0 8f
-Cw_core_tp tp 0 5f
-Cw_core_tn tn 0 5f
-Cw_core_xp xp 0 5f
-Cw_core_xn xn 0 5f
+
+* blocks as in misfold_amp
+* The core is split into its two blocks so that the CM loop can be broken at the CMFB
+* sense gates.
+Xbias vdd 0 iref vbp vbpc vbnc vbn vbx vbt vbs vbd misfold_bias
+Xota vdd 0 vp vn op on xp xn tp tn vbp vbpc vbn vbx misfold_ota
+Xcmfb vdd 0 brkp brkn vref tp tn vbt vbs vbp vbpc vbn misfold_cmfb
+* the drawn core's wiring, as extracted (the two blocks' schematics carry none)
+Cw_core_op op 0 30f
+Cw_core_on on 0 30f
+Cw_core_tp tp 0 40f
+Cw_core_tn tn 0 40f
+Cw_core_xp xp 0 47f
+Cw_core_xn xn 0 48f
 Vcode0 code0_s 0 0
 Rcode0 code0_s code0 1k
 Xdac vdd 0 xp xn code0 code0 code0 code0 code0 code0 code0 vbd misfold_trimdac
@@ -27,11 +29,14 @@ Rclk clk_s clk 1k
 Xcmp vdd 0 on op clk code0 cmp misfold_cmp
 Ccmp cmp 0 5f
 Xnet inp inn vp vn op on misfold_fbnet
+
+* source at 0.20 V common mode
 Vinp inp_s 0 0.2
 Vinn inn_s 0 0.2
 Rinp inp_s inp 1k
 Rinn inn_s inn 1k
-* misfold_amp's wire loads
+
+* wire loads of misfold_amp
 Cw_outp on 0 10f
 Cw_outn op 0 10f
 Cw_vp vp 0 5f
@@ -39,9 +44,11 @@ Cw_vn vn 0 5f
 Cw_xp xp 0 5f
 Cw_xn xn 0 5f
 Cw_vbd vbd 0 10f
+* next stage
 XCLp op 0 cap_cmim w=25.8u l=25.8u
 XCLn on 0 cap_cmim w=25.8u l=25.8u
-* break: voltage from the OTA's output to the CMFB's sense gate, current into the gate's side
+
+* common-mode break at the CMFB sense gates
 Vip brkp op dc 0 ac 1
 Vin brkn on dc 0 ac 1
 Iip 0 brkp dc 0 ac 1
@@ -49,6 +56,11 @@ Iin 0 brkn dc 0 ac 1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* print the CM error at the operating point
+op
+let cm_op_err_mv = 1000*((v(op)+v(on))/2 - v(vref))
+echo "cm_op_err_mv = $&cm_op_err_mv"
 set hs = 1
 .endc
 .include $ROOT/benches/loop_tian.inc

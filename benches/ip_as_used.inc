@@ -23,22 +23,34 @@ Binn inn_s 0 V = 0.2 - 0.5*v(vdiff)
 Rinp inp_s inp 1k
 Rinn inn_s inn 1k
 
-* the logic's pins, 0 V or VDD: CLK high, CMPEN low, the trim code from the signed code c at
-* node code (Vcode, in code units): SGN = 1 for c > 0, M5..M0 = |c| in binary. A deck sweeps
-* Vcode with .dc so that each code starts from the last one's solution.
-.func trimbit(n, k) {floor(floor(abs(n) + 0.5)/pow(2, k)) - 2*floor(floor(abs(n) + 0.5)/pow(2, k + 1))}
+* the logic's pins, 0 V or VDD, through 1 kOhm: CLK high, CMPEN low, and the trim code from
+* the signed code c at node code (Vcode): SGN = 1 for c > 0, M5..M0 = |c| in binary
 Vclk clk_s 0 {vdd}
 Rclk clk_s clk 1k
 Vcmpen cmpen_s 0 0
 Rcmpen cmpen_s cmpen 1k
 Vcode code 0 0
-Bsgn sgn_s 0 V = {vdd} * u(v(code) - 0.5)
-Bm0 m0_s 0 V = {vdd} * trimbit(v(code), 0)
-Bm1 m1_s 0 V = {vdd} * trimbit(v(code), 1)
-Bm2 m2_s 0 V = {vdd} * trimbit(v(code), 2)
-Bm3 m3_s 0 V = {vdd} * trimbit(v(code), 3)
-Bm4 m4_s 0 V = {vdd} * trimbit(v(code), 4)
-Bm5 m5_s 0 V = {vdd} * trimbit(v(code), 5)
+
+* code decoder
+* At an integer c every pin sits exactly at 0 V or VDD. Between two codes the pins that
+* change move on their own path, so that a DC sweep of Vcode in 32 steps per code can follow
+* the DAC's steering logic through its trip point. There a half cell's current changes side
+* within 1 to 3 mV of the pin voltage while the half's drain swings by up to 0.5 V, and a
+* Newton step from one side of that window to the other does not converge. Each path crosses
+* the trip point (node trip, a fraction of VDD) halfway between the codes, with steps that
+* grow by 1.46 per step away from it, from about 0.6 mV. SGN turns on in the first eighth of
+* the step from 0 to 1, while M0 is still far below the trip point.
+Vtrip trip 0 0.5
+.func bitof(n, k) {floor(abs(n)/pow(2, k)) - 2*floor(abs(n)/pow(2, k + 1))}
+.func rise(f, t) {f >= 1 ? 1 : f < 0.5 ? t*(1 - (exp(6*(1 - 2*f)) - 1)/(exp(6) - 1)) : t + (1 - t)*(exp(6*(2*f - 1)) - 1)/(exp(6) - 1)}
+.func pin(c, k, t) {bitof(floor(c), k)*bitof(floor(c) + 1, k) + (1 - bitof(floor(c), k))*bitof(floor(c) + 1, k)*rise(c - floor(c), t) + bitof(floor(c), k)*(1 - bitof(floor(c) + 1, k))*rise(1 - c + floor(c), t)}
+Bsgn sgn_s 0 V = {vdd}*min(max(8*v(code), 0), 1)
+Bm0 m0_s 0 V = {vdd}*pin(v(code), 0, v(trip))
+Bm1 m1_s 0 V = {vdd}*pin(v(code), 1, v(trip))
+Bm2 m2_s 0 V = {vdd}*pin(v(code), 2, v(trip))
+Bm3 m3_s 0 V = {vdd}*pin(v(code), 3, v(trip))
+Bm4 m4_s 0 V = {vdd}*pin(v(code), 4, v(trip))
+Bm5 m5_s 0 V = {vdd}*pin(v(code), 5, v(trip))
 Rsgn sgn_s sgn 1k
 Rm0 m0_s m0 1k
 Rm1 m1_s m1 1k

@@ -1,5 +1,4 @@
-misfold ol: open-loop DC gain and unity-gain bandwidth, OTA configuration
-* Rows dc_gain (ol.gain_db) and ugb (ol.ugb_mhz), at Vref 0.55 and 0.60 V.
+misfold ol: open-loop gain and bandwidth
 .param ac_dm = 1
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/benches/ota_config.inc
@@ -7,11 +6,15 @@ misfold ol: open-loop DC gain and unity-gain bandwidth, OTA configuration
 .save v(op) v(on) v(vref)
 .control
 set num_threads=1
+
+* check the operating point
 op
 let vcm_mv = 1000*((v(op)+v(on))/2 - v(vref))
 let vdiff_mv = 1000*(v(op)-v(on))
 echo "ol_op_cm_err_mv = $&vcm_mv"
 echo "ol_op_diff_mv = $&vdiff_mv"
+
+* measure gain and UGB
 ac dec 40 1 10g
 let adm = v(op) - v(on)
 let adb = db(adm)

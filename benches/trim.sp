@@ -1,25 +1,66 @@
 misfold trim: the trim DAC's step and range, referred to the input pins, IP as used
 * Rows trim_step (trim.step_max_mv) and trim_range (trim.range_mv). Inputs shorted at the
 * source common mode (0.20 V); the signed code steps -63..+63 in one DC sweep (SGN = 1 for a
-* positive code).
-* The offset at each code is the differential output / 4. slope_sign is the sign of
-* d(offset)/d(code): the sign table makes it -1 (SGN = 1 lowers OUTP - OUTN).
+* positive code). The offset at each code is the differential output / 4. slope_sign is the
+* sign of d(offset)/d(code): the sign table makes it -1 (SGN = 1 lowers OUTP - OUTN).
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/spice/misfold_amp.spice
 .include $ROOT/benches/ip_as_used.inc
 .option method=gear reltol=1e-4
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(code) v(vdd_s)
 .control
 set num_threads=1
-* one DC sweep of the signed code c = -63..63 at node code (ip_as_used.inc decodes it to SGN
-* and M5..M0): each code's operating point starts from the last one's. The offsets gather in
-* off_mv (index c + 63); a sweep that stops early leaves fewer than 127 codes and no figure.
-dc vcode -63 63 1
-let off_mv = 1000*(v(outp)-v(outn))/4
-let ncodes = length(off_mv)
-* the whole curve, offset against code, for the datasheet and for reading a point against
-* its neighbours
-print off_mv
+
+* find the steering logic's trip point
+* Halfway between codes -1 and 0 the decoder sets M0 to the trip node's fraction of VDD, so
+* a sweep of Vtrip there moves M0 alone, in steps of about 1 mV.
+alter vcode dc = -0.5
+dc vtrip 0.3 0.7 0.0008
+let dout = v(outp) - v(outn)
+let unit_mv = 1000*abs(dout[length(dout) - 1] - dout[0])/4
+let swing = (dout - dout[0])/(dout[length(dout) - 1] - dout[0])
+let trip_frac = 0
+meas dc trip_frac when swing=0.5 cross=1
+let ncodes = 0
+if (unit_mv > 0.05) and (trip_frac > 0.3)
+  let trip_v = trip_frac*v(vdd_s)[0]
+  echo "trip_v = $&trip_v"
+
+  * sweep the code, 32 steps a code
+  * Each step starts from the last one's solution; none falls back to gmin stepping.
+  alter vtrip dc = $&trip_frac
+  dc vcode -63 63 0.03125
+  let off_all = 1000*(v(outp) - v(outn))/4
+  let nsteps = length(off_all)
+  set sweep = $curplot
+
+  * gather the integer codes
+  * A sweep that stops early leaves fewer than 127 codes, and then no figure.
+  setplot new
+  let nsteps = {$sweep}.nsteps
+  let ncodes = 0
+  while ncodes*32 < nsteps
+    let step_code = {$sweep}.code[ncodes*32]
+    if abs(step_code - ncodes + 63) > 1e-9
+      break
+    end
+    let ncodes = ncodes + 1
+  end
+  if ncodes > 0
+    let code = vector(ncodes) - 63
+    let off_mv = vector(ncodes)
+    let k = 0
+    while k < ncodes
+      let off_mv[k] = {$sweep}.off_all[k*32]
+      let k = k + 1
+    end
+
+    * print the whole curve
+    print code off_mv
+  end
+else
+  echo "trim: no trip point found in the steering logic: no figure"
+end
 echo "trim_codes = $&ncodes"
 .endc
 .include $ROOT/benches/trim_figures.inc

@@ -1,10 +1,5 @@
-# Build the d_cosim shared object of the calibration logic with Verilator,
-# through ngspice's own `vlnggen` script.
-#   make        -> ../build/rtl/misfold_cal.so
-#   make clean  -> removes ../build/rtl
-# The top-level Makefile calls $(MAKE) -C rtl.  Needs ngspice (with its
-# vlnggen script), verilator and g++; works with an empty HOME.
-# Never add -march=native: gcc 12 miscompiles under it on some hosts.
+# Calibration logic for d_cosim
+# Do not add -march=native, because gcc 12 miscompiles under it on some hosts.
 
 NGSPICE  ?= ngspice
 BUILD    := ../build/rtl
@@ -12,14 +7,14 @@ SOURCES  := misfold_cal_cosim.sv misfold_cal.sv
 TOP      := misfold_cal_cosim
 SO       := $(BUILD)/misfold_cal.so
 
-# vlnggen names its output after the first *.v argument.  With *.sv
-# sources (ngspice 45) it finds no name and writes ".so" and "_obj_dir/";
-# other versions may write verilated.so or misfold_cal_cosim.so: take any.
+# vlnggen names its output after the first *.v argument, so with *.sv sources ngspice 45
+# writes ".so". Other versions may write verilated.so or misfold_cal_cosim.so instead.
 VLNG_SOS := .so verilated.so misfold_cal_cosim.so
 
 .PHONY: all clean
 all: $(SO)
 
+# Verilate through vlnggen and rename its output
 $(SO): $(SOURCES) Makefile
 	rm -rf $(BUILD)
 	mkdir -p $(BUILD)

@@ -11,7 +11,7 @@
 * Sign: CM up -> more sense current taken from TP/TN -> less into OP/ON -> CM down.
 * gm_cm per output = (gm/Id) It/4, about 0.45 mS at tt: CM loop about 45 MHz on 1 pF
 * (scratch bench, tt), phase margin about 78 deg.
-.subckt misfold_cmfb VDD VSS OP ON VREF TP TN VBT VBS
+.subckt misfold_cmfb VDD VSS OP ON VREF TP TN VBT VBS VBP VBPC VBN
 * --- pair A: OP vs VREF ---
 * sense and reference devices: 50 uA each at rest, gm/Id about 18 (weak inversion:
 * linear range about +-50 mV, see DR-9), small (15 um2, about 60 fF on each output;
@@ -34,9 +34,31 @@ XMSPN TN VBS S VSS sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=1
 * --- reference-side common-gate device: holds R at S's voltage ---
 * twice the splitter unit (carries 100 uA at the splitter's current density)
 XMRC VDD VBS R VSS sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-* wire loads of the internal nets
-Cw_S S VSS 4f ; estimated wire load
-Cw_R R VSS 4f ; estimated wire load
-Cw_SA SA VSS 3f ; estimated wire load
-Cw_SB SB VSS 3f ; estimated wire load
+* --- branch replica for the CM balance (DR-4), drains into VBN of misfold_bias ---
+* One folded branch at 2/21 scale, as the OTA and CMFB see it at rest: a top-source copy
+* (two fingers, gate VBP) feeds a splitter copy (gate VBS) that takes (It/2) x 2/21 for a
+* DDA-device copy with its gate on VREF over two DDA-tail fingers (gate VBT); what is left,
+* Ibranch x 2/21, leaves through a PMOS cascode copy (gate VBPC) into VBN. Node RS copies
+* the DDA source node at the real Vref (the DDA tails' VA is about 2 V: a replica held
+* 80 mV off cost 2 uA at ss_hot), node RT copies TP.
+XMRTP RT VBP VDD VDD sg13_lv_pmos w=6.86u l=1u ng=2 as=2.332p ad=1.303p ps=15.08u pd=7.62u
+* cascode copy: 2.9 uA at the OTA cascode's density (80u at 32 uA)
+XMRCP VBN VBPC RT VDD sg13_lv_pmos w=7.4u l=0.5u ng=2 as=2.516p ad=1.406p ps=16.16u pd=8.16u
+* splitter copy: 4.8 uA at the splitter's density (12u at 50 uA)
+XMRSP RT VBS RD VSS sg13_lv_nmos w=1.14u l=2u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u
+* DDA-device copy: 4.8 uA at the DDA pair's density (60u at 100 uA)
+XMRDD RD VREF RS VSS sg13_lv_nmos w=3.9u l=0.5u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u
+XMRDT RS VBT VSS VSS sg13_lv_nmos w=5.08u l=2u ng=2 as=1.727p ad=0.9652p ps=11.52u pd=5.84u
+* --- row-end dummies that share diffusion with a signal net (layout/core.py) ---
+* gate, source and bulk on VSS; drain on the end strip of the DDA quad, splitter and tail rows
+XDUMQ1 R VSS VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XDUMQ2 R VSS VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XDUMQ3 R VSS VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XDUMQ4 R VSS VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XDUMSP1 VDD VSS VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDUMSP2 VDD VSS VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDUMT1 SA VSS VSS VSS sg13_lv_nmos w=2.54u l=2u ng=1 as=0.8636p ad=0.8636p ps=5.76u pd=5.76u
+XDUMT2 SA VSS VSS VSS sg13_lv_nmos w=2.54u l=2u ng=1 as=0.8636p ad=0.8636p ps=5.76u pd=5.76u
+XDUMT3 SB VSS VSS VSS sg13_lv_nmos w=2.54u l=2u ng=1 as=0.8636p ad=0.8636p ps=5.76u pd=5.76u
+XDUMT4 SB VSS VSS VSS sg13_lv_nmos w=2.54u l=2u ng=1 as=0.8636p ad=0.8636p ps=5.76u pd=5.76u
 .ends misfold_cmfb

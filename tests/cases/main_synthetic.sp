@@ -1,19 +1,24 @@
-test of the whole-IP transient's figures on synthetic waveforms of known answer
-* VDD 0 -> 1.2 V at 0.1..1.1 us, loaded by 2.4 kOhm: 500 uA, idd_ua = 500. EN rises at
-* 1.23 us and DONE at 4.20 us (both crossing 0.6 V midway through a 1 ns edge): done_us =
-* 2.97. OUTP - OUTN: +8 mV until 3 us (offset_before_mv 2.0), -1.2 mV from 4 us
-* (offset_after_mv 0.3), +200 mV from 5.2 us; INP - INN: 0 until 5.0 us, then 50 mV:
-* gain = (200 + 1.2) / 50 = 4.024. Code at 4.9 us: SGN high, M0, M2 and M5 high: mag 37.
-* The test also runs the mirrored offsets (before -8, after +1.2: the same magnitudes), a
-* DONE at 4.85 us (only done_us printed) and no DONE at all (no figure).
+whole-IP figures on synthetic waveforms
+* supply, 500 uA once up
 Vsup vdd 0 pwl(0 0 0.1u 0 1.1u 1.2)
 Rload vdd 0 2.4k
+
+* EN at 1.23 us, DONE at 5.00 us
+* Both cross 0.6 V midway through a 1 ns edge, so done_us is 3.77.
 Ven en 0 pwl(0 0 1.2295u 0 1.2305u 1.2)
-Vdone done 0 pwl(0 0 4.1995u 0 4.2005u 1.2)
-Vop outp 0 pwl(0 0.554 3u 0.554 4u 0.5494 5.2u 0.5494 5.3u 0.65)
-Von outn 0 pwl(0 0.546 3u 0.546 4u 0.5506 5.2u 0.5506 5.3u 0.45)
-Vip inp 0 pwl(0 0.2 5.0u 0.2 5.001u 0.225)
-Vin inn 0 pwl(0 0.2 5.0u 0.2 5.001u 0.175)
+Vdone done 0 pwl(0 0 4.9995u 0 5.0005u 1.2)
+
+* outputs and inputs
+* OUTP - OUTN is +8 mV until 3.8 us (offset_before_mv 2.0) and -1.2 mV from 4.5 us
+* (offset_after_mv 0.3). A 50 mV input step at 5.6 us is followed by a linear ramp of the
+* output to +200 mV at 5.7 us, so the gain is (200 + 1.2) / 50 = 4.024 and the output
+* enters the 0.1 % band (0.2012 mV) 99.9 ns after the step.
+Vop outp 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.65)
+Von outn 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.45)
+Vip inp 0 pwl(0 0.2 5.6u 0.2 5.601u 0.225)
+Vin inn 0 pwl(0 0.2 5.6u 0.2 5.601u 0.175)
+
+* code +37
 Vsgn sgn 0 1.2
 Vm0 m0 0 1.2
 Vm1 m1 0 0
@@ -24,7 +29,7 @@ Vm5 m5 0 1.2
 Vcmpen cmpen 0 0
 .control
 set num_threads=1
-tran 2n 6u 0 2n
+tran 1n 6.6u 0 1n
 .endc
 .include ../../benches/main_figures.inc
 .end

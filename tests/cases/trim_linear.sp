@@ -1,16 +1,14 @@
-test of the trim figures on a synthetic DAC of known steps
-* Offsets at the signed codes c = -63..63: off = -0.25 c mV, except that the step from
-* code 9 to code 10 is 0.5 mV (a DNL of +1 LSB there), and the negative end is stretched by
-* 10 % (off = -0.275 c for c < 0). Hand-worked figures: step_max_mv 0.5 (the odd step),
-* range_pos_mv 16.0 (63 x 0.25 + 0.25), range_neg_mv 17.325 (63 x 0.275), so range_mv 16.0
-* (the positive end is the smaller), slope_sign -1. The test also runs the mirror (the odd
-* step and the stretch on the other side), a DAC of the other sign (slope_sign +1) and a
-* run with only 126 codes, which must print no figure.
+trim figures on a synthetic DAC
 V1 a 0 1
 R1 a 0 1k
 .control
 set num_threads=1
 op
+
+* fill the offsets of codes -63 to 63
+* The step is -0.25 mV per code, except 0.5 mV from code 9 to 10, and the negative end
+* is stretched by 10 %. So step_max_mv is 0.5, range_pos_mv 16.0 (63 x 0.25 + 0.25),
+* range_neg_mv 17.325 (63 x 0.275), range_mv 16.0 and slope_sign -1.
 let off_mv = vector(127)
 let ncodes = 0
 let c = -63

@@ -1,0 +1,81 @@
+* Whole-IP power-up, calibration and step
+* The including deck sets vos, the source's own offset (INP above INN, volts).
+.include $ROOT/spice/misfold_core.spice
+.include $ROOT/spice/misfold_amp.spice
+* The logic's object is named from the run folder, six levels below the project, because
+* ngspice lowercases the deck and an absolute path with capitals would not load.
+.param cal_so="../../../../../../build/rtl/misfold_cal.so"
+.include $ROOT/benches/cal_logic.inc
+
+* supply ramp through 0.5 Ohm
+Vsup vdd_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Rsup vdd_s vdd 0.5
+
+* reference current with the compliance of a current-source output, 100 MOhm
+Biref vdd iref I = 10u*(1 - exp(-max(v(vdd,iref),0)/0.05))
+Rref vdd iref 100meg
+
+* Vref buffer, 1 kOhm, up with the supply
+Vvref vref_s 0 pwl(0 0 0.1u 0 1.1u {vref})
+Rvref vref_s vref 1k
+
+Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 cmp misfold_amp
+XCLp outp 0 cap_cmim w=25.8u l=25.8u
+XCLn outn 0 cap_cmim w=25.8u l=25.8u
+Cdone done 0 5f
+
+* 10 MHz clock, 1 ns edges, 100 Ohm buffer
+Vclk0 clk0 0 pulse(0 1 0 1n 1n 49n 100n)
+Bclk clk_s 0 V = v(vdd)*v(clk0)
+Rclk clk_s clk 100
+
+* reset until 1.15 us, enable at 1.23 us
+Vrst rst_s 0 pwl(0 0 1.15u 0 1.151u {vdd})
+Rrst rst_s rst_n 1k
+Ven en_s 0 pwl(0 0 1.23u 0 1.231u {vdd})
+Ren en_s en 1k
+
+* source at 0.20 V common mode, 1 kOhm per side, a 50 mV step at 5.6 us
+* With no source offset and no mismatch the first decision is metastable, so the source
+* always carries at least the 10 uV that the main bench gives it.
+Vinp inp_s 0 pwl(0 0 0.1u 0 1.1u {0.2+vos/2} 5.6u {0.2+vos/2} 5.601u {0.225+vos/2})
+Vinn inn_s 0 pwl(0 0 0.1u 0 1.1u {0.2-vos/2} 5.6u {0.2-vos/2} 5.601u {0.175-vos/2})
+Rinp inp_s inp 1k
+Rinn inn_s inn 1k
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(inp) v(inn) v(en) v(done) v(vdd) i(vsup) v(sgn) v(m0) v(m1) v(m2)
++ v(m3) v(m4) v(m5) v(cmpen) v(cmp) v(clk) v(xamp.xcmp.lp) v(xamp.xcmp.ln)
++ v(xamp.vbp) v(xamp.vbpc) v(xamp.vbnc) v(xamp.vbn) v(xamp.vbt) v(xamp.vbs) v(xamp.vbd)
+.control
+set num_threads=1
+tran 0.5n 6.6u 0 2n
+.endc
+.include $ROOT/benches/main_figures.inc
+.control
+* time the last decision, from CLK's fall to the latch nodes VDD/2 apart
+if done_ok = 1
+let clkn = v(clk)/vdd_end
+let latn = abs(v(xamp.xcmp.lp) - v(xamp.xcmp.ln))/vdd_end
+let t_from = t_done - 90n
+meas tran t_ev when clkn=0.5 fall=1 from=$&t_from
+meas tran t_dec when latn=0.5 rise=1 from=$&t_ev
+let cmp_last_ns = (t_dec - t_ev)*1e9
+echo "cmp_last_ns = $&cmp_last_ns"
+
+* check each bias at the sign decision against its value at the end of the run
+let t_sign = t_en + 2.52u
+let bias_worst_pct = 0
+foreach b vbp vbpc vbnc vbn vbt vbs vbd
+  let vb = v(xamp.$b)
+  let vb_end = vb[length(vb)-1]
+  meas tran vb_sign find v(xamp.$b) at=$&t_sign
+  let dist_pct = 100*abs(vb_sign - vb_end)/vb_end
+  echo "bias_{$b}_pct = $&dist_pct"
+  if dist_pct > bias_worst_pct
+    let bias_worst_pct = dist_pct
+  end
+end
+echo "bias_settle_pct = $&bias_worst_pct"
+end
+.endc

@@ -1,0 +1,3 @@
+misfold mainos: calibration against an offset at the source
+.include $ROOT/benches/main_body.inc
+.end

@@ -144,8 +144,8 @@ are in the README's table of results.
     idle and the DC solution is unique; all 127 codes then converge at tt and ss_cold (signoff
     sim trim, 2026-12-25), and at ss_hot, ff_cold and ff_hot too. Each code still needs
     ngspice's gmin stepping (a code that changes no pin converges at once; one that flips a
-    pin does not), and the bench takes about 7 min at tt and 13.5 to 17 min at ff_hot: its cause is
-    not found yet. Looked at and ruled out, each on a ten-code sweep at tt: a tighter
+    pin does not), and the bench took about 7 min at tt and 13.5 to 17 min at ff_hot (the
+    cause was found later: item 29). Looked at and ruled out, each on a ten-code sweep at tt: a tighter
     pivoting (pivrel, pivtol), the KLU solver, a shorter iteration limit, reltol 1e-3, a
     nodeset on the StrongARM's tail, and taking out any one of the comparator's four parts
     (gating, StrongARM, decision inverters, latch and buffer); linear pin ramps between
@@ -181,3 +181,70 @@ are in the README's table of results.
     can tip it either way. Fix: the bench's source has an offset of its own, INP 10 uV above INN, as a
     real source does; the offsets printed include it (0.01 mV). `main` at ss_cold then
     completes (signoff sim main, ss_cold, 2026-12-25: gain 3.968, DONE at 2.97 us).
+
+## Second pass: power-up, swing and settling
+
+24. **Calibration ran on an unsettled trim-DAC bias.** Symptom (review table, DR-14): VBD,
+    0.67 uA on 9.2 pF of DAC gates, started 269 mV high after the supply ramp and was 48 mV
+    high at the sign decision, so the search over-trimmed (settled residual -3.5 mV at tt
+    with 4.9 mV of offset before trim). Cause: the VBD leg slews the DAC's gate line at its
+    own current. Fix: the VBD leg four times wider (32 half-unit fingers at 2.7 uA, the same
+    density, so the same DAC unit) and the SAR's wait from 16 to 24 clocks (DONE at 38
+    clocks, 3.77 us after EN). `main` now prints each bias's distance from its final value at
+    the sign decision: at most 0.0033 % at tt, ss_cold and ff_hot (`signoff sim ... main`,
+    2026-12-25), held to 1 % by the project's row bias_settle. Source offsets of -10, -5, +5
+    and +10 mV calibrate to 0.22 to 0.24 mV at ss_cold (`signoff sim ... mainos --corner
+    ss_cold`, 2026-12-25), held to 3 mV by the project's row cal_source_offset.
+25. **`main` read its figures while the biases still moved.** Symptom (DR-15): offset read at
+    4.8 to 4.9 us. Fix: the run is 6.6 us long; the offset and supply windows start 0.4 us
+    after DONE, the step comes at 5.6 us and the gain is read 0.9 us after it.
+26. **The NMOS cascodes leave saturation at the bottom of the swing at ss_cold; not fixed.**
+    Symptom (DR-17): the booster holds XP at its own Vgs, 0.356 V at ss_cold, and the low
+    output at Vref 0.55 with 75 mV at the pins is 0.36 V; the incremental closed-loop gain
+    there is 3.62 (`cmdc.gain_swing`, `signoff sim ... cmdc --corner ss_cold`,
+    2026-12-25), against 3.90 for the project's row gain_swing. A one-device booster cannot
+    help: its Vgs falls from 0.356 V at ss_cold to 0.20 V at ff_hot, while the sinks' Vdsat
+    rises from 0.15 to 0.22 V, so no size holds XP above the sinks' Vdsat at ff_hot and
+    near 0.2 V at ss_cold. Three attempts, each on scratch copies of the OTA and bias blocks
+    with the benches `cmdc`, `ol` and `cmstep` (scratch decks, 2026-12-25):
+    1. A PMOS-input differential booster per side (tail from VBP, mirror load) holding XP at
+       a reference VBX = VBN less the Vgs of a weak-inversion follower of eight sink
+       fingers: XP 0.178 / 0.224 / 0.266 V at ss_cold / tt / ff_hot, 27 to 49 mV above the
+       sinks' Vdsat, and the incremental gain at the swing flat at 3.95 at ss_cold. But the
+       booster's gain was only 14 to 35 (lv PMOS output resistance), so dc_gain at ss_hot,
+       Vref 0.60 fell to 60.5 to 62.2 dB, and cm_settle from 0 V rose from 35 to 41 ns to 67
+       to 146 ns (ff_hot worst), with the CM overshooting by 90 mV: the booster lets XP run
+       to 0.46 V while the outputs recover.
+    2. The same booster with a stiffer VBX (a follower of 80 fingers at 2.5 uA; the follower's
+       gate filtered from VBN by 100 kOhm; 1 to 10 pF on VBX; a second follower for the bias
+       block's booster copy): cm_settle 80 to 220 ns. An ideal buffer on VBX gave 52 to 58 ns
+       from 0 V, so the reference line is part of it, but no real driver tried reached that.
+    3. More booster current (two and three tail fingers), a 4:1 input pair with a small
+       reference device, smaller mirrors, and a keep-alive current in the mirror diode:
+       cm_settle 57 to 108 ns with one variant oscillating; the best kept cm_settle near 95
+       ns at ff_hot from 0 V, 5 % from the 100 ns limit before extraction.
+    The one-device booster stays, and gain_swing is listed as not met in signoff/pending.
+    The cure is bound to the CM loop's swing behaviour (the output CM also sags 42 mV at
+    ss_cold with the swing, item 14), and is part of the CMFB redesign that the plan schedules.
+27. **Cf re-tuned: 55 fF stays.** Symptom (DR-18): the step settles to 0.1 % in 178 ns at tt
+    and the DM loop crosses at 9.9 MHz (`dmloop` now prints ugf_mhz). A sweep of Cf (cap_cmim
+    5 to 11 um square) at tt: the loop's crossover rises to 27 MHz and its margin to 86 deg
+    with 11 um, but the step then settles more slowly (280 to 716 ns for 7.5 to 11 um, 229 to
+    280 ns for 5 to 5.5 um) because Rf Cf no longer matches Rin Cin and leaves a slow
+    pole-zero doublet (`signoff sim ... main` and `... dmloop`, 2026-12-25). 6 um (55 fF)
+    is the fastest to 0.1 %. The drawn core's input capacitance is in the extracted runs.
+28. **Supply above its 430 uA target.** The VBD leg (item 24) adds 2 uA: 445.5 uA at tt
+    (`signoff sim ... main`, 2026-12-25), 1 % under the 450 uA limit. The current saved by a
+    smaller replica or DDA tails would slow cm_settle, which is the tighter row; not changed.
+29. **Each trim code fell back to gmin stepping.** Cause: each DAC switch pair is driven by
+    a NAND and an inverter, so the old switch turns off before the new one turns on. Across
+    about 1 mV of pin voltage at tt (3 mV at ss_cold) a half cell's current changes side and
+    its drain floats up by as much as 0.5 V, and a Newton step across that window from the
+    last code's solution does not converge (the DAC alone, with XP and XN held, converges
+    with full steps; `itl2` and `rshunt` did not help). Fix, in the bench only: the decoder
+    moves each changing pin across its trip point in small steps that grow by 1.46 from
+    0.6 mV, the trip point being found first by a 1 mV sweep, and the sweep takes 32 steps a
+    code, reading the 127 integer codes. No point falls back to gmin stepping, the curve
+    agrees with the old bench within 0.6 uV at every code (ff_hot, the old run's transient
+    operating point being the largest difference), and the bench takes 31 to 64 s at each
+    corner (`signoff sim ... trim`, 2026-12-25).
