@@ -1,9 +1,9 @@
 * calibration logic under d_cosim
 
 * models, 0.3 ns clock-to-output
-* The including deck sets vdd and cal_so. A relative cal_so is taken from the folder
-* ngspice runs in, not from the deck's.
-.model cal_cosim d_cosim simulation=cal_so delay=0.3n
+* The object's path is quoted on the model line itself: ngspice lowercases the rest of the
+* deck, string parameters included, and a path with capitals would then not load.
+.model cal_cosim d_cosim simulation="$ROOT/build/rtl/misfold_cal.so" delay=0.3n
 .model cal_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}

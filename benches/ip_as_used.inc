@@ -1,8 +1,6 @@
-* The IP as used (architecture decision 9), shared by the cmdc and trim benches: the whole
-* misfold_amp with its feedback network, the source's common mode at 0.20 V through 1 kOhm per
-* side, 1 pF cap_cmim per output (the ADC's sampling capacitor), the logic's pins driven
-* through 1 kOhm (a logic cell's output resistance): CLK high and CMPEN low (comparator idle),
-* the trim code from the signed code c at node code (Vcode, 0 unless a deck sweeps it).
+* the IP as used
+* The source holds 0.20 V of common mode through 1 kOhm per side, each output drives 1 pF,
+* and the logic's pins come through 1 kOhm, with the comparator idle.
 
 Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5

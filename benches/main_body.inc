@@ -2,9 +2,6 @@
 * The including deck sets vos, the source's own offset (INP above INN, volts).
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/spice/misfold_amp.spice
-* The logic's object is named from the run folder, six levels below the project, because
-* ngspice lowercases the deck and an absolute path with capitals would not load.
-.param cal_so="../../../../../../build/rtl/misfold_cal.so"
 .include $ROOT/benches/cal_logic.inc
 
 * supply ramp through 0.5 Ohm

@@ -1,8 +1,4 @@
-misfold trim: the trim DAC's step and range, referred to the input pins, IP as used
-* Rows trim_step (trim.step_max_mv) and trim_range (trim.range_mv). Inputs shorted at the
-* source common mode (0.20 V); the signed code steps -63..+63 in one DC sweep (SGN = 1 for a
-* positive code). The offset at each code is the differential output / 4. slope_sign is the
-* sign of d(offset)/d(code): the sign table makes it -1 (SGN = 1 lowers OUTP - OUTN).
+misfold trim: trim DAC step and range at the pins
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/spice/misfold_amp.spice
 .include $ROOT/benches/ip_as_used.inc

@@ -1,10 +1,5 @@
-* The trim DAC's figures from the offsets at the 127 signed codes, shared by the trim bench
-* and the measurement's own test. Input: the vector off_mv in the current plot, index c + 63
-* for the signed code c = -63..63 (SGN = 1 for c > 0), offsets referred to the input pins,
-* and ncodes, the number of codes simulated. Prints step_max_mv (the largest step between
-* adjacent codes, across code 0 too), range_mv (the smaller of |off(+63) - off(0)| and
-* |off(-63) - off(0)|), both ends, and slope_sign (+1 when the offset rises with the code;
-* the sign table makes it -1). With fewer than 127 codes it prints no figure.
+* trim DAC figures
+* The current plot holds off_mv, index c + 63 for the signed code c = -63..63, and ncodes.
 .control
 if ncodes < 127
   echo "trim_figures: only $&ncodes of 127 codes: no figure"

@@ -6,25 +6,14 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from common import ROOT, git, say
 CONFIG = "crossings/misfold_crossings.toml"
 OFFSETS_MV = [5.0, 10.0, -5.0]
 HOLD_CORNERS = ["tt_cold", "tt", "tt_hot"]
 TEMPS = {"tt_cold": -40, "tt": 27, "tt_hot": 85}
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+)")
-PRINT_LOCK = threading.Lock()
-
-
-def say(text):
-    with PRINT_LOCK:
-        print(text, flush=True)
-
-
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
 
 def sim(bench, corners, params, out):

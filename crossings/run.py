@@ -6,12 +6,11 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from common import ROOT, git, say
 CONFIG = "crossings/misfold_crossings.toml"
 BENCHES = ["ol", "cmstep", "cmdc", "trim", "dmloop", "cmloop", "main"]
 CORNERS = ["ss_cold_lv", "ff_hot_lv", "ff_wcs", "ss_bcs"]
@@ -29,16 +28,6 @@ REASONS = {
 FIGURES = re.compile(r"^(\S+) (\S+)(?: (.*?))?: (.*)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 LOGGED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
-PRINT_LOCK = threading.Lock()
-
-
-def say(text):
-    with PRINT_LOCK:
-        print(text, flush=True)
-
-
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
 
 def run_job(job, index, total):

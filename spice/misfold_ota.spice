@@ -55,8 +55,7 @@ XMRHT PR VBP VDD VDD sg13_lv_pmos w=4.29u l=1u ng=2 as=1.459p ad=0.8151p ps=9.94
 XMRIP VBN VP PR VDD sg13_lv_pmos w=5.71u l=0.6u ng=1 as=1.941p ad=1.941p ps=12.1u pd=12.1u
 XMRIN VBN VN PR VDD sg13_lv_pmos w=5.71u l=0.6u ng=1 as=1.941p ad=1.941p ps=12.1u pd=12.1u
 
-* --- row-end dummies that share diffusion with a signal net (layout/core.py) ---
-* gate, source and bulk on the rail; drain on the end strip of the matched group
+* row-end dummies on the matched groups' end strips
 XDUMIN1 XN VDD VDD VDD sg13_lv_pmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XDUMIN2 XN VDD VDD VDD sg13_lv_pmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XDUMIN3 XP VDD VDD VDD sg13_lv_pmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
