@@ -112,24 +112,23 @@ them.
      - At ss_cold the booster holds XP at 0.356 V; with 75 mV at the pins the low output's
        cascode has 10 mV of Vds and the incremental gain falls to 3.62.
      - serious
-     - Still open and listed. Three attempts with a reference-tracking booster held XP near
-       the sinks' Vdsat at every corner but slowed CM recovery from a rail to 95 ns or more
-       (design failures, item 26).
+     - Fixed. A PMOS-input booster holds XP at VBX, which tracks the sinks' Vdsat (0.18 V at
+       ss_cold), with a small pull-down device for fast CM recovery (design failures, item 26).
      - the project's row gain_swing (``cmdc.gain_swing``, every corner and both Vref)
    * - DR-18
      - Cf does not cancel the input pole; the DM loop crosses near 10 MHz and the step
        settles to 0.1 % in 178 ns.
      - moderate
-     - Re-tuned by a sweep: 55 fF settles fastest; a larger Cf raises the crossover but
-       leaves a slow doublet (design failures, item 27).
+     - Re-tuned by a sweep: 64 fF, which holds the DM margin at ff_hot with the new booster;
+       a larger Cf raises the crossover but leaves a slow doublet (design failures, item 27).
      - ``dmloop`` prints ``ugf_mhz``; ``main`` prints ``settle_step_ns``
    * - DR-14 to DR-18, lesser
      - The VBS leg's PMOS is in triode at ss_cold (1.41 instead of 2 uA); the folding sinks
        sit 6 mV below Vdsat at ff_hot; the top sources have 35 mV above Vdsat at ss_cold; the
        DDA tails 32 mV at ss_cold, Vref 0.55, and 5 mV at the swing.
      - minor
-     - Still open and listed. The sinks' margin at ff_hot is the booster's Vgs (DR-17); the
-       rows that these devices serve (cm_static, cm_settle, dc_gain) are met.
+     - Still open and listed. With the new booster the sinks sit 3 mV above Vdsat at
+       ff_hot; the rows that these devices serve (cm_static, cm_settle, dc_gain) are met.
      - rows cm_static, cm_settle and dc_gain at ss_cold and ff_hot
    * - DR-19
      - Degeneration of the planned CMFB halves gm_cm at rest.

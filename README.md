@@ -91,9 +91,60 @@ temperature change.
 
 ## Results
 
-RESULTS_PARAGRAPH
+Every figure below comes from one run: `signoff run signoff/misfold.toml` and
+`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 8546e57,
+2026-12-25 (verdicts SIGNOFF OPEN for the IP, all that failed being on the pending list, and
+SIGNOFF PASS for the drawn core; 12 min 11 s in all, with an empty HOME). The OTA and CMFB are simulated as the drawn
+core, extracted (capacitance only); the bias block, trim DAC, comparator and network are
+their schematics, which is why signoff prints "on the schematic" beside each row. cmloop
+breaks the CM loop between the OTA's and the CMFB's schematics, with the extracted core's
+wiring capacitance added by hand. The corners are the specification's (tt; ss at 1.08 V,
+-40 and 85 C; ff at 1.32 V, -40 and 85 C). Rows with Vref run at 0.55 and 0.60 V, cm_settle
+from both rails, and the offset rows over 30 fixed-seed mismatch samples at tt. gain_swing,
+bias_settle, cal_source_offset and cm_swing are the project's own rows; offset_before_trim,
+noise and hd3 are stretch rows, which gate nothing.
 
-RESULTS_TABLE
+| row | limit | at tt | over the corners: least to greatest (worst at) | netlist | status |
+|---|---|---|---|---|---|
+| dc_gain | >= 60 dB | 67.89 (Vref 0.55), 67.26 (0.60) | 61.71 to 70.73 (ss_hot, Vref 0.60) | extracted core | met |
+| core_dc_gain | >= 60 dB | 67.89 (Vref 0.55), 67.26 (0.60) | 61.71 to 70.73 (ss_hot, Vref 0.60) | extracted core alone | met |
+| ugb | >= 40 MHz | 89.1 (Vref 0.55), 88.9 (0.60) | 77.0 to 101.9 (ss_hot, Vref 0.60) | extracted core | met |
+| cm_settle | <= 100 ns | 75.6 / 74.9 from 0 V, 72.1 / 73.7 from VDD (Vref 0.55 / 0.60) | 65.6 to 93.5 (ss_cold, from 0 V, Vref 0.55) | extracted core | met |
+| cm_static | <= 3 mV | 1.06 (Vref 0.55), 1.21 (0.60) | 0.83 to 2.07 (ff_hot, Vref 0.60) | extracted core | met |
+| offset_after_cal | <= 3 mV | 0.063 to 1.563 over the 30 samples | the samples at tt | extracted core | met |
+| cal_time | <= 10 us | 3.771 | 3.771 at every corner | extracted core | met |
+| supply_current | <= 450 uA | 442.4 | tt only | extracted core | met |
+| trim_step | <= 0.4 mV | 0.265 | 0.204 to 0.314 (ff_hot) | extracted core | met |
+| trim_range | >= 12 mV | 16.58 | 12.80 to 19.66 (ss_cold) | extracted core | met |
+| main_tt | 3.90 to 4.10 V/V | 3.958 | tt only | extracted core | met |
+| main | 3.90 to 4.10 V/V | 3.958 | 3.937 to 3.968 (ff_hot) | extracted core | met |
+| dm_stability | >= 60 deg | 74.6 | 65.6 to 81.1 (ff_hot) | extracted core | met |
+| cm_stability | >= 45 deg | 76.4 | 74.8 to 78.8 (ff_hot) | schematic OTA and CMFB | met |
+| gain_swing | 3.90 to 4.10 V/V | 3.958 (both Vref) | 3.927 to 3.971 (ss_hot, Vref 0.60) | extracted core | met |
+| bias_settle | <= 1 % | 0.0016 | 0.0016 to 0.0054 (ss_hot) | extracted core | met |
+| cal_source_offset | <= 3 mV | 0.112 to 0.189 (-10 to +10 mV at the source) | 0.112 to 0.339 (ss_cold, -10 mV) | extracted core | met |
+| cm_swing | <= 3 mV | 23.46 (Vref 0.55), 22.93 (0.60) | 11.61 to 43.47 (ss_cold, Vref 0.55) | extracted core | missed, pending |
+| model_ugb | <= 15 % | not measured | | | not built, pending |
+| logic_bench, logic_reset | <= 0 | not measured | | | not built, pending |
+| flow_route, flow_setup_*, flow_hold_* | <= 0, >= 0 ns | not measured | | | not built, pending |
+| offset_before_trim | <= 12 mV (stretch) | 0.246 to 2.888 over the 30 samples | the samples at tt | extracted core | met (stretch) |
+| noise | <= 20 nV/rtHz (stretch) | 26.57 | 22.18 to 30.34 (ss_hot) | extracted core | missed (stretch) |
+| hd3 | <= -60 dBc (stretch) | not measured | | | not built (stretch) |
+
+The same run prints these figures, which no row holds:
+
+| figure | at tt | over the corners (worst at) |
+|---|---|---|
+| step settling to 0.1 %, 50 mV at the pins (`main.settle_step_ns`) | 197 ns | 158 to 305 ns (ss_cold) |
+| DM loop crossover (`dmloop.ugf_mhz`) | 10.9 MHz | 9.95 to 12.2 MHz |
+| DM loop gain at 10 Hz (`dmloop.loop_gain`) | 112.6 | 77.3 to 144.4 (ff_hot) |
+| CM loop crossover (`cmloop.ugf_mhz`) | 41.3 MHz | 32.4 to 56.1 MHz (ss_hot) |
+| CM error at the CM loop's operating point (`cmloop.cm_op_err_mv`) | -1.06 mV | -0.83 to -1.76 mV (ff_hot) |
+| comparator's last decision after CLK falls (`main.cmp_last_ns`) | 1.65 ns | 1.11 to 2.46 ns (ss_hot) |
+
+Rows not met, parts not built and the design targets missed are in `signoff/pending`, each
+with its reason. The crossings of the specification's ranges and the drift of a held code
+are recorded in `doc/` (`make crossings`, `make drift`, outside CI).
 
 ## Tools this project needs
 

@@ -198,43 +198,48 @@ are in the README's table of results.
 25. **`main` read its figures while the biases still moved.** Symptom (DR-15): offset read at
     4.8 to 4.9 us. Fix: the run is 6.6 us long; the offset and supply windows start 0.4 us
     after DONE, the step comes at 5.6 us and the gain is read 0.9 us after it.
-26. **The NMOS cascodes leave saturation at the bottom of the swing at ss_cold; not fixed.**
-    Symptom (DR-17): the booster holds XP at its own Vgs, 0.356 V at ss_cold, and the low
+26. **The NMOS cascodes left saturation at the bottom of the swing at ss_cold.** Symptom
+    (DR-17): the one-device booster held XP at its own Vgs, 0.356 V at ss_cold, and the low
     output at Vref 0.55 with 75 mV at the pins is 0.36 V; the incremental closed-loop gain
-    there is 3.62 (`cmdc.gain_swing`, `signoff sim ... cmdc --corner ss_cold`,
-    2026-12-25), against 3.90 for the project's row gain_swing. A one-device booster cannot
-    help: its Vgs falls from 0.356 V at ss_cold to 0.20 V at ff_hot, while the sinks' Vdsat
-    rises from 0.15 to 0.22 V, so no size holds XP above the sinks' Vdsat at ff_hot and
-    near 0.2 V at ss_cold. Three attempts, each on scratch copies of the OTA and bias blocks
-    with the benches `cmdc`, `ol` and `cmstep` (scratch decks, 2026-12-25):
+    there was 3.62 (`cmdc.gain_swing`, `signoff sim ... cmdc --corner ss_cold`,
+    2026-12-25), against 3.90 for the project's row gain_swing. No size of a one-device
+    booster helps: its Vgs falls from 0.356 V at ss_cold to 0.20 V at ff_hot, while the
+    sinks' Vdsat rises from 0.15 to 0.22 V. Attempts, each on scratch copies of the OTA and
+    bias blocks with the benches `cmdc`, `ol` and `cmstep` (scratch decks, 2026-12-25):
     1. A PMOS-input differential booster per side (tail from VBP, mirror load) holding XP at
        a reference VBX = VBN less the Vgs of a weak-inversion follower of eight sink
        fingers: XP 0.178 / 0.224 / 0.266 V at ss_cold / tt / ff_hot, 27 to 49 mV above the
-       sinks' Vdsat, and the incremental gain at the swing flat at 3.95 at ss_cold. But the
-       booster's gain was only 14 to 35 (lv PMOS output resistance), so dc_gain at ss_hot,
-       Vref 0.60 fell to 60.5 to 62.2 dB, and cm_settle from 0 V rose from 35 to 41 ns to 67
-       to 146 ns (ff_hot worst), with the CM overshooting by 90 mV: the booster lets XP run
-       to 0.46 V while the outputs recover.
-    2. The same booster with a stiffer VBX (a follower of 80 fingers at 2.5 uA; the follower's
-       gate filtered from VBN by 100 kOhm; 1 to 10 pF on VBX; a second follower for the bias
-       block's booster copy): cm_settle 80 to 220 ns. An ideal buffer on VBX gave 52 to 58 ns
-       from 0 V, so the reference line is part of it, but no real driver tried reached that.
-    3. More booster current (two and three tail fingers), a 4:1 input pair with a small
-       reference device, smaller mirrors, and a keep-alive current in the mirror diode:
-       cm_settle 57 to 108 ns with one variant oscillating; the best kept cm_settle near 95
-       ns at ff_hot from 0 V, 5 % from the 100 ns limit before extraction.
-    The one-device booster stays, and gain_swing is listed as not met in signoff/pending.
-    The cure is bound to the CM loop's swing behaviour (the output CM also sags 42 mV at
-    ss_cold with the swing, item 14), and is part of the CMFB redesign that the plan schedules.
-27. **Cf re-tuned: 55 fF stays.** Symptom (DR-18): the step settles to 0.1 % in 178 ns at tt
+       sinks' Vdsat, and the gain at the swing flat at 3.95. But cm_settle from 0 V rose
+       from 35 to 41 ns to 67 to 146 ns, the CM overshooting by 90 mV: the pair's pull-down
+       on GP is its tail current, so XP runs to 0.46 V while the outputs recover. With 60 um
+       cascodes dc_gain at ss_hot, Vref 0.60 fell to 60.5 dB (the booster's gain is 14 to 35).
+    2. A stiffer VBX (a follower of 80 fingers at 2.5 uA, a filter between VBN and the
+       follower, 1 to 10 pF on VBX): cm_settle 80 to 220 ns. An ideal buffer on VBX gave 52
+       to 58 ns from 0 V, but the follower's gate on VBN kicked the sinks' bias line.
+    3. A small NMOS pull-down on GP gated by XP, beside the pair (the old booster, made
+       weak): off while XP sits at VBX, it pulls GP down at once when XP runs high. With it,
+       cm_settle from 0 V is 50 to 70 ns in the scratch runs. Adopted, with a second
+       follower so the bias block's booster copy sees its own VBX, and the booster tail at
+       one top-source finger (1.5 fingers cut cm_settle from 0 V at ss_cold to 73 ns but
+       raised it from VDD at ss_hot to 105 ns, and the bias copy must match the OTA's
+       boosters, or the static CM error at ff_hot passes 1 mV).
+    Result (`.ci/run` on a clean clone of 8546e57, 2026-12-25): gain_swing 3.927 to 3.971
+    at every corner and both Vref; cm_settle at most 93.5 ns (ss_cold, from 0 V); dc_gain at
+    least 61.7 dB; the supply 442.4 uA at tt, 3 uA less than before the change. The price is
+    the UGB, 77 to 102 MHz instead of 105 to 158 MHz (the booster's slower settling), and
+    the sinks' margin at ff_hot, which the pull-down device takes back to 3 mV.
+27. **Cf re-tuned.** Symptom (DR-18): the step settles to 0.1 % in 178 ns at tt
     and the DM loop crosses at 9.9 MHz (`dmloop` now prints ugf_mhz). A sweep of Cf (cap_cmim
     5 to 11 um square) at tt: the loop's crossover rises to 27 MHz and its margin to 86 deg
     with 11 um, but the step then settles more slowly (280 to 716 ns for 7.5 to 11 um, 229 to
     280 ns for 5 to 5.5 um) because Rf Cf no longer matches Rin Cin and leaves a slow
     pole-zero doublet (`signoff sim ... main` and `... dmloop`, 2026-12-25). 6 um (55 fF)
-    is the fastest to 0.1 %. The drawn core's input capacitance is in the extracted runs.
+    was the fastest to 0.1 % on the first booster; with the booster of item 26 the DM loop's
+    margin at ff_hot fell to 60.0 deg at 6 um, and 6.5 um (64 fF) gives 65.7 deg with the
+    step settling in 197 ns at tt (scratch decks and `signoff sim ... main`, 2026-12-25).
 28. **Supply above its 430 uA target.** The VBD leg (item 24) adds 2 uA: 445.5 uA at tt
-    (`signoff sim ... main`, 2026-12-25), 1 % under the 450 uA limit. The current saved by a
+    (`signoff sim ... main`, 2026-12-25), 1 % under the 450 uA limit; 442.4 uA with the
+    booster of item 26. The current saved by a
     smaller replica or DDA tails would slow cm_settle, which is the tighter row; not changed.
 29. **Each trim code fell back to gmin stepping.** Cause: each DAC switch pair is driven by
     a NAND and an inverter, so the old switch turns off before the new one turns on. Across
