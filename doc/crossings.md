@@ -11,21 +11,20 @@ The CI corners hold each row at typical, at ss with 1.08 V and at ff with 1.32 V
 
 ## Run
 
-Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes), without mismatch. A run that crashed or printed no verdict counts as failed, never as met. The netlists, as signoff reported them: Schematic of misfold_bias, misfold_ota, misfold_cmfb, misfold_trimdac, misfold_cmp and 1 more; Schematic of misfold_bias, misfold_trimdac, misfold_cmp; Schematic of misfold_bias, misfold_trimdac, misfold_cmp, misfold_fbnet.
+Run on 2026-12-25 19:24 at commit c45d9f0 (working tree clean), without mismatch. A run that crashed or printed no verdict counts as failed, never as met. The netlists, as signoff reported them: Schematic of misfold_bias, misfold_ota, misfold_cmfb, misfold_trimdac, misfold_cmp and 1 more; Schematic of misfold_bias, misfold_trimdac, misfold_cmp; Schematic of misfold_bias, misfold_trimdac, misfold_cmp, misfold_fbnet.
 
 | runs | met | missed | failed |
 |---|---|---|---|
-| 28 | 22 | 6 | 0 |
+| 28 | 23 | 5 | 0 |
 
 ## Rows not met
 
 | bench | corner | row | verdict as printed |
 |---|---|---|---|
-| cmstep | ss_bcs | cm_settle | missed on the schematic: 104.006 ns (at most 100) at ss_bcs from_vdd=1 vref=0.6; 4 values from 63.879 to 104.01, 1 outside |
-| cmdc | ss_cold_lv | cm_swing | missed on the schematic: 44.2003 mV (at most 3) at ss_cold_lv vref=0.55; 2 values from 43.032 to 44.2, 2 outside |
-| cmdc | ff_hot_lv | cm_swing | missed on the schematic: 15.7003 mV (at most 3) at ff_hot_lv vref=0.55; 2 values from 9.2846 to 15.7, 2 outside |
-| cmdc | ff_wcs | cm_swing | missed on the schematic: 39.1682 mV (at most 3) at ff_wcs vref=0.55; 2 values from 37.885 to 39.168, 2 outside |
-| cmdc | ss_bcs | cm_swing | missed on the schematic: 18.8299 mV (at most 3) at ss_bcs vref=0.55; 2 values from 18.462 to 18.83, 2 outside |
+| cmdc | ss_cold_lv | cm_swing | missed on the schematic: 43.8412 mV (at most 3) at ss_cold_lv vref=0.55; 2 values from 42.677 to 43.841, 2 outside |
+| cmdc | ff_hot_lv | cm_swing | missed on the schematic: 11.9261 mV (at most 3) at ff_hot_lv vref=0.55; 2 values from 5.0914 to 11.926, 2 outside |
+| cmdc | ff_wcs | cm_swing | missed on the schematic: 38.5861 mV (at most 3) at ff_wcs vref=0.55; 2 values from 37.31 to 38.586, 2 outside |
+| cmdc | ss_bcs | cm_swing | missed on the schematic: 17.2296 mV (at most 3) at ss_bcs vref=0.55; 2 values from 16.901 to 17.23, 2 outside |
 | main | ff_hot_lv | supply_current (stated at tt only) | missed on the schematic: 466.951 uA (at most 450) at ff_hot_lv |
 
 ## Figures and verdicts
@@ -49,10 +48,10 @@ Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes
 | ss_cold_lv | ugb | met on the schematic: 91.9959 MHz (at least 40) at ss_cold_lv vref=0.6; 2 values from 91.996 to 92.285 | met, exit 0, 9 s |
 | ff_hot_lv | dc_gain | met on the schematic: 62.24827 dB (at least 60) at ff_hot_lv vref=0.6; 4 values from 62.248 to 63.824 | met, exit 0, 10 s |
 | ff_hot_lv | ugb | met on the schematic: 87.3971 MHz (at least 40) at ff_hot_lv vref=0.6; 2 values from 87.397 to 87.467 | met, exit 0, 10 s |
-| ff_wcs | dc_gain | met on the schematic: 70.38698 dB (at least 60) at ff_wcs vref=0.6; 4 values from 70.387 to 70.732 | met, exit 0, 12 s |
-| ff_wcs | ugb | met on the schematic: 92.2882 MHz (at least 40) at ff_wcs vref=0.6; 2 values from 92.288 to 92.519 | met, exit 0, 12 s |
-| ss_bcs | dc_gain | met on the schematic: 61.70736 dB (at least 60) at ss_bcs vref=0.6; 3 values from 61.707 to 63.177 | met, exit 0, 11 s |
-| ss_bcs | ugb | met on the schematic: 84.8331 MHz (at least 40) at ss_bcs vref=0.6; 2 values from 84.833 to 85.048 | met, exit 0, 11 s |
+| ff_wcs | dc_gain | met on the schematic: 70.38698 dB (at least 60) at ff_wcs vref=0.6; 4 values from 70.387 to 70.732 | met, exit 0, 13 s |
+| ff_wcs | ugb | met on the schematic: 92.2882 MHz (at least 40) at ff_wcs vref=0.6; 2 values from 92.288 to 92.519 | met, exit 0, 13 s |
+| ss_bcs | dc_gain | met on the schematic: 61.70736 dB (at least 60) at ss_bcs vref=0.6; 3 values from 61.707 to 63.177 | met, exit 0, 10 s |
+| ss_bcs | ugb | met on the schematic: 84.8331 MHz (at least 40) at ss_bcs vref=0.6; 2 values from 84.833 to 85.048 | met, exit 0, 10 s |
 
 ### cmstep
 
@@ -66,49 +65,49 @@ Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes
 | ff_hot_lv | from_vdd=0 vref=0.6 | cm_err_start_mv=600, cm_err_end_mv=0.287031, t_last=6.625828e-08, settle_ns=66.2583 |
 | ff_hot_lv | from_vdd=1 vref=0.55 | cm_err_start_mv=530, cm_err_end_mv=0.250262, t_last=8.759647e-08, settle_ns=87.5965 |
 | ff_hot_lv | from_vdd=1 vref=0.6 | cm_err_start_mv=480, cm_err_end_mv=0.286022, t_last=9.102237e-08, settle_ns=91.0224 |
-| ff_wcs | from_vdd=0 vref=0.55 | cm_err_start_mv=550, cm_err_end_mv=0.193733, t_last=6.712165e-08, settle_ns=67.1217 |
-| ff_wcs | from_vdd=0 vref=0.6 | cm_err_start_mv=600, cm_err_end_mv=0.210267, t_last=6.653956e-08, settle_ns=66.5396 |
-| ff_wcs | from_vdd=1 vref=0.55 | cm_err_start_mv=770, cm_err_end_mv=0.19347, t_last=6.699918e-08, settle_ns=66.9992 |
-| ff_wcs | from_vdd=1 vref=0.6 | cm_err_start_mv=720, cm_err_end_mv=0.210115, t_last=6.722778e-08, settle_ns=67.2278 |
-| ss_bcs | from_vdd=0 vref=0.55 | cm_err_start_mv=550, cm_err_end_mv=0.353056, t_last=6.472619e-08, settle_ns=64.7262 |
-| ss_bcs | from_vdd=0 vref=0.6 | cm_err_start_mv=600, cm_err_end_mv=0.398614, t_last=6.387932e-08, settle_ns=63.8793 |
-| ss_bcs | from_vdd=1 vref=0.55 | cm_err_start_mv=530, cm_err_end_mv=0.352615, t_last=9.822025e-08, settle_ns=98.2202 |
-| ss_bcs | from_vdd=1 vref=0.6 | cm_err_start_mv=480, cm_err_end_mv=0.398432, t_last=1.040063e-07, settle_ns=104.006 |
+| ff_wcs | from_vdd=0 vref=0.55 | cm_err_start_mv=550, cm_err_end_mv=0.0743202, t_last=7.414141e-08, settle_ns=74.1414 |
+| ff_wcs | from_vdd=0 vref=0.6 | cm_err_start_mv=600, cm_err_end_mv=0.0935276, t_last=7.356854e-08, settle_ns=73.5685 |
+| ff_wcs | from_vdd=1 vref=0.55 | cm_err_start_mv=770, cm_err_end_mv=0.0740809, t_last=6.781036e-08, settle_ns=67.8104 |
+| ff_wcs | from_vdd=1 vref=0.6 | cm_err_start_mv=720, cm_err_end_mv=0.093393, t_last=6.841796e-08, settle_ns=68.418 |
+| ss_bcs | from_vdd=0 vref=0.55 | cm_err_start_mv=550, cm_err_end_mv=0.299029, t_last=6.902413e-08, settle_ns=69.0241 |
+| ss_bcs | from_vdd=0 vref=0.6 | cm_err_start_mv=600, cm_err_end_mv=0.238853, t_last=6.816593e-08, settle_ns=68.1659 |
+| ss_bcs | from_vdd=1 vref=0.55 | cm_err_start_mv=530, cm_err_end_mv=0.299326, t_last=8.212492e-08, settle_ns=82.1249 |
+| ss_bcs | from_vdd=1 vref=0.6 | cm_err_start_mv=480, cm_err_end_mv=0.238931, t_last=8.550363e-08, settle_ns=85.5036 |
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | cm_settle | met on the schematic: 93.2087 ns (at most 100) at ss_cold_lv from_vdd=0 vref=0.55; 4 values from 69.562 to 93.209 | met, exit 0, 202 s |
-| ff_hot_lv | cm_settle | met on the schematic: 91.0224 ns (at most 100) at ff_hot_lv from_vdd=1 vref=0.6; 4 values from 66.258 to 91.022 | met, exit 0, 213 s |
-| ff_wcs | cm_settle | met on the schematic: 67.2278 ns (at most 100) at ff_wcs from_vdd=1 vref=0.6; 4 values from 66.54 to 67.228 | met, exit 0, 215 s |
-| ss_bcs | cm_settle | missed on the schematic: 104.006 ns (at most 100) at ss_bcs from_vdd=1 vref=0.6; 4 values from 63.879 to 104.01, 1 outside | missed, exit 1, 203 s |
+| ss_cold_lv | cm_settle | met on the schematic: 93.2087 ns (at most 100) at ss_cold_lv from_vdd=0 vref=0.55; 4 values from 69.562 to 93.209 | met, exit 0, 206 s |
+| ff_hot_lv | cm_settle | met on the schematic: 91.0224 ns (at most 100) at ff_hot_lv from_vdd=1 vref=0.6; 4 values from 66.258 to 91.022 | met, exit 0, 215 s |
+| ff_wcs | cm_settle | met on the schematic: 74.1414 ns (at most 100) at ff_wcs from_vdd=0 vref=0.55; 4 values from 67.81 to 74.141 | met, exit 0, 216 s |
+| ss_bcs | cm_settle | met on the schematic: 85.5036 ns (at most 100) at ss_bcs from_vdd=1 vref=0.6; 4 values from 68.166 to 85.504 | met, exit 0, 219 s |
 
 ### cmdc
 
 | corner | point | figures printed by the bench |
 |---|---|---|
-| ss_cold_lv | vref=0.55 | cm_signed_mv=-1.08466, dout_neg_mv=-295.571, dout_0_mv=2.04195E-06, dout_pos_mv=295.571, err_swing_neg_mv=44.2003, err_swing_pos_mv=44.2003, err_mv=1.08466, err_swing_mv=44.2003, gain_swing_neg=3.96556, gain_swing_pos=3.96556, gain_swing=3.96556 |
-| ss_cold_lv | vref=0.6 | cm_signed_mv=-1.22753, dout_neg_mv=-295.479, dout_0_mv=2.45675E-06, dout_pos_mv=295.479, err_swing_neg_mv=43.0318, err_swing_pos_mv=43.0318, err_mv=1.22753, err_swing_mv=43.0318, gain_swing_neg=3.9651, gain_swing_pos=3.9651, gain_swing=3.9651 |
-| ff_hot_lv | vref=0.55 | cm_signed_mv=-2.68928, dout_neg_mv=-293.518, dout_0_mv=-1.34606E-06, dout_pos_mv=293.518, err_swing_neg_mv=15.7003, err_swing_pos_mv=15.7003, err_mv=2.68928, err_swing_mv=15.7003, gain_swing_neg=3.93956, gain_swing_pos=3.93956, gain_swing=3.93956 |
-| ff_hot_lv | vref=0.6 | cm_signed_mv=-2.96476, dout_neg_mv=-292.851, dout_0_mv=1.60389E-07, dout_pos_mv=292.851, err_swing_neg_mv=9.28458, err_swing_pos_mv=9.28458, err_mv=2.96476, err_swing_mv=9.28458, gain_swing_neg=3.90915, gain_swing_pos=3.90915, gain_swing=3.90915 |
-| ff_wcs | vref=0.55 | cm_signed_mv=-0.842412, dout_neg_mv=-296.729, dout_0_mv=2.27776E-06, dout_pos_mv=296.729, err_swing_neg_mv=39.1682, err_swing_pos_mv=39.1682, err_mv=0.842412, err_swing_mv=39.1682, gain_swing_neg=3.97494, gain_swing_pos=3.97494, gain_swing=3.97494 |
-| ff_wcs | vref=0.6 | cm_signed_mv=-0.944806, dout_neg_mv=-296.714, dout_0_mv=-7.18205E-07, dout_pos_mv=296.714, err_swing_neg_mv=37.8848, err_swing_pos_mv=37.8848, err_mv=0.944806, err_swing_mv=37.8848, gain_swing_neg=3.97487, gain_swing_pos=3.97488, gain_swing=3.97487 |
-| ss_bcs | vref=0.55 | cm_signed_mv=-2.47729, dout_neg_mv=-291.456, dout_0_mv=3.70597E-07, dout_pos_mv=291.456, err_swing_neg_mv=18.8299, err_swing_pos_mv=18.8299, err_mv=2.47729, err_swing_mv=18.8299, gain_swing_neg=3.92122, gain_swing_pos=3.92122, gain_swing=3.92122 |
-| ss_bcs | vref=0.6 | cm_signed_mv=-2.81482, dout_neg_mv=-290.995, dout_0_mv=-2.92819E-07, dout_pos_mv=290.995, err_swing_neg_mv=18.4617, err_swing_pos_mv=18.4617, err_mv=2.81482, err_swing_mv=18.4617, gain_swing_neg=3.90775, gain_swing_pos=3.90775, gain_swing=3.90775 |
+| ss_cold_lv | vref=0.55 | cm_signed_mv=-1.00609, dout_neg_mv=-295.573, dout_0_mv=1.43124E-08, dout_pos_mv=295.573, err_swing_neg_mv=43.8412, err_swing_pos_mv=43.8412, err_mv=1.00609, err_swing_mv=43.8412, gain_swing_neg=3.96558, gain_swing_pos=3.96558, gain_swing=3.96558 |
+| ss_cold_lv | vref=0.6 | cm_signed_mv=-1.15013, dout_neg_mv=-295.481, dout_0_mv=-1.72132E-08, dout_pos_mv=295.481, err_swing_neg_mv=42.6774, err_swing_pos_mv=42.6774, err_mv=1.15013, err_swing_mv=42.6774, gain_swing_neg=3.96512, gain_swing_pos=3.96512, gain_swing=3.96512 |
+| ff_hot_lv | vref=0.55 | cm_signed_mv=-1.26838, dout_neg_mv=-293.494, dout_0_mv=-1.41727E-06, dout_pos_mv=293.494, err_swing_neg_mv=11.9261, err_swing_pos_mv=11.9261, err_mv=1.26838, err_swing_mv=11.9261, gain_swing_neg=3.93844, gain_swing_pos=3.93844, gain_swing=3.93844 |
+| ff_hot_lv | vref=0.6 | cm_signed_mv=-1.51542, dout_neg_mv=-292.741, dout_0_mv=5.76995E-07, dout_pos_mv=292.741, err_swing_neg_mv=5.0914, err_swing_pos_mv=5.0914, err_mv=1.51542, err_swing_mv=5.0914, gain_swing_neg=3.9012, gain_swing_pos=3.9012, gain_swing=3.9012 |
+| ff_wcs | vref=0.55 | cm_signed_mv=-0.723134, dout_neg_mv=-296.733, dout_0_mv=-9.1509E-09, dout_pos_mv=296.733, err_swing_neg_mv=38.5861, err_swing_pos_mv=38.5861, err_mv=0.723134, err_swing_mv=38.5861, gain_swing_neg=3.975, gain_swing_pos=3.975, gain_swing=3.975 |
+| ff_wcs | vref=0.6 | cm_signed_mv=-0.82827, dout_neg_mv=-296.718, dout_0_mv=1.12537E-08, dout_pos_mv=296.718, err_swing_neg_mv=37.3101, err_swing_pos_mv=37.3101, err_mv=0.82827, err_swing_mv=37.3101, gain_swing_neg=3.97492, gain_swing_pos=3.97493, gain_swing=3.97492 |
+| ss_bcs | vref=0.55 | cm_signed_mv=-1.82851, dout_neg_mv=-291.441, dout_0_mv=-5.49081E-07, dout_pos_mv=291.441, err_swing_neg_mv=17.2296, err_swing_pos_mv=17.2296, err_mv=1.82851, err_swing_mv=17.2296, gain_swing_neg=3.92106, gain_swing_pos=3.92106, gain_swing=3.92106 |
+| ss_bcs | vref=0.6 | cm_signed_mv=-2.1812, dout_neg_mv=-290.961, dout_0_mv=-7.1529E-08, dout_pos_mv=290.961, err_swing_neg_mv=16.9007, err_swing_pos_mv=16.9007, err_mv=2.1812, err_swing_mv=16.9007, gain_swing_neg=3.90595, gain_swing_pos=3.90595, gain_swing=3.90595 |
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | cm_static | met on the schematic: 1.22753 mV (at most 3) at ss_cold_lv vref=0.6; 2 values from 1.0847 to 1.2275 | missed, exit 1, 16 s |
-| ss_cold_lv | cm_swing | missed on the schematic: 44.2003 mV (at most 3) at ss_cold_lv vref=0.55; 2 values from 43.032 to 44.2, 2 outside | missed, exit 1, 16 s |
-| ss_cold_lv | gain_swing | met on the schematic: 3.9651 V/V (at least 3.9, at most 4.1) at ss_cold_lv vref=0.6; 2 values from 3.9651 to 3.9656 | missed, exit 1, 16 s |
-| ff_hot_lv | cm_static | met on the schematic: 2.96476 mV (at most 3) at ff_hot_lv vref=0.6; 2 values from 2.6893 to 2.9648 | missed, exit 1, 13 s |
-| ff_hot_lv | cm_swing | missed on the schematic: 15.7003 mV (at most 3) at ff_hot_lv vref=0.55; 2 values from 9.2846 to 15.7, 2 outside | missed, exit 1, 13 s |
-| ff_hot_lv | gain_swing | met on the schematic: 3.90915 V/V (at least 3.9, at most 4.1) at ff_hot_lv vref=0.6; 2 values from 3.9091 to 3.9396 | missed, exit 1, 13 s |
-| ff_wcs | cm_static | met on the schematic: 0.944806 mV (at most 3) at ff_wcs vref=0.6; 2 values from 0.84241 to 0.94481 | missed, exit 1, 14 s |
-| ff_wcs | cm_swing | missed on the schematic: 39.1682 mV (at most 3) at ff_wcs vref=0.55; 2 values from 37.885 to 39.168, 2 outside | missed, exit 1, 14 s |
-| ff_wcs | gain_swing | met on the schematic: 3.97487 V/V (at least 3.9, at most 4.1) at ff_wcs vref=0.6; 2 values from 3.9749 to 3.9749 | missed, exit 1, 14 s |
-| ss_bcs | cm_static | met on the schematic: 2.81482 mV (at most 3) at ss_bcs vref=0.6; 2 values from 2.4773 to 2.8148 | missed, exit 1, 15 s |
-| ss_bcs | cm_swing | missed on the schematic: 18.8299 mV (at most 3) at ss_bcs vref=0.55; 2 values from 18.462 to 18.83, 2 outside | missed, exit 1, 15 s |
-| ss_bcs | gain_swing | met on the schematic: 3.90775 V/V (at least 3.9, at most 4.1) at ss_bcs vref=0.6; 2 values from 3.9078 to 3.9212 | missed, exit 1, 15 s |
+| ss_cold_lv | cm_static | met on the schematic: 1.15013 mV (at most 3) at ss_cold_lv vref=0.6; 2 values from 1.0061 to 1.1501 | missed, exit 1, 20 s |
+| ss_cold_lv | cm_swing | missed on the schematic: 43.8412 mV (at most 3) at ss_cold_lv vref=0.55; 2 values from 42.677 to 43.841, 2 outside | missed, exit 1, 20 s |
+| ss_cold_lv | gain_swing | met on the schematic: 3.96512 V/V (at least 3.9, at most 4.1) at ss_cold_lv vref=0.6; 2 values from 3.9651 to 3.9656 | missed, exit 1, 20 s |
+| ff_hot_lv | cm_static | met on the schematic: 1.51542 mV (at most 3) at ff_hot_lv vref=0.6; 2 values from 1.2684 to 1.5154 | missed, exit 1, 13 s |
+| ff_hot_lv | cm_swing | missed on the schematic: 11.9261 mV (at most 3) at ff_hot_lv vref=0.55; 2 values from 5.0914 to 11.926, 2 outside | missed, exit 1, 13 s |
+| ff_hot_lv | gain_swing | met on the schematic: 3.9012 V/V (at least 3.9, at most 4.1) at ff_hot_lv vref=0.6; 2 values from 3.9012 to 3.9384 | missed, exit 1, 13 s |
+| ff_wcs | cm_static | met on the schematic: 0.82827 mV (at most 3) at ff_wcs vref=0.6; 2 values from 0.72313 to 0.82827 | missed, exit 1, 17 s |
+| ff_wcs | cm_swing | missed on the schematic: 38.5861 mV (at most 3) at ff_wcs vref=0.55; 2 values from 37.31 to 38.586, 2 outside | missed, exit 1, 17 s |
+| ff_wcs | gain_swing | met on the schematic: 3.97492 V/V (at least 3.9, at most 4.1) at ff_wcs vref=0.6; 2 values from 3.9749 to 3.975 | missed, exit 1, 17 s |
+| ss_bcs | cm_static | met on the schematic: 2.1812 mV (at most 3) at ss_bcs vref=0.6; 2 values from 1.8285 to 2.1812 | missed, exit 1, 15 s |
+| ss_bcs | cm_swing | missed on the schematic: 17.2296 mV (at most 3) at ss_bcs vref=0.55; 2 values from 16.901 to 17.23, 2 outside | missed, exit 1, 15 s |
+| ss_bcs | gain_swing | met on the schematic: 3.90595 V/V (at least 3.9, at most 4.1) at ss_bcs vref=0.6; 2 values from 3.9059 to 3.9211 | missed, exit 1, 15 s |
 
 ### trim
 
@@ -121,12 +120,12 @@ Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | trim_step | met on the schematic: 0.204014 mV (at most 0.4) at ss_cold_lv | met, exit 0, 62 s |
-| ss_cold_lv | trim_range | met on the schematic: 12.7717 mV (at least 12) at ss_cold_lv | met, exit 0, 62 s |
-| ff_hot_lv | trim_step | met on the schematic: 0.302605 mV (at most 0.4) at ff_hot_lv | met, exit 0, 53 s |
-| ff_hot_lv | trim_range | met on the schematic: 18.9298 mV (at least 12) at ff_hot_lv | met, exit 0, 53 s |
-| ff_wcs | trim_step | met on the schematic: 0.24892 mV (at most 0.4) at ff_wcs | met, exit 0, 58 s |
-| ff_wcs | trim_range | met on the schematic: 15.5683 mV (at least 12) at ff_wcs | met, exit 0, 58 s |
+| ss_cold_lv | trim_step | met on the schematic: 0.204014 mV (at most 0.4) at ss_cold_lv | met, exit 0, 63 s |
+| ss_cold_lv | trim_range | met on the schematic: 12.7717 mV (at least 12) at ss_cold_lv | met, exit 0, 63 s |
+| ff_hot_lv | trim_step | met on the schematic: 0.302605 mV (at most 0.4) at ff_hot_lv | met, exit 0, 54 s |
+| ff_hot_lv | trim_range | met on the schematic: 18.9298 mV (at least 12) at ff_hot_lv | met, exit 0, 54 s |
+| ff_wcs | trim_step | met on the schematic: 0.24892 mV (at most 0.4) at ff_wcs | met, exit 0, 59 s |
+| ff_wcs | trim_range | met on the schematic: 15.5683 mV (at least 12) at ff_wcs | met, exit 0, 59 s |
 | ss_bcs | trim_step | met on the schematic: 0.277745 mV (at most 0.4) at ss_bcs | met, exit 0, 58 s |
 | ss_bcs | trim_range | met on the schematic: 17.3857 mV (at least 12) at ss_bcs | met, exit 0, 58 s |
 
@@ -134,33 +133,33 @@ Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes
 
 | corner | point | figures printed by the bench |
 |---|---|---|
-| ss_cold_lv |  | loop_gain=125.239, ugf_hz=1.206340e+07, ph_ugf=-1.013767e+02, ugf_mhz=12.0634, pm_deg=78.6233 |
-| ff_hot_lv |  | loop_gain=85.1264, ugf_hz=1.038219e+07, ph_ugf=-1.067183e+02, ugf_mhz=10.3822, pm_deg=73.2817 |
-| ff_wcs |  | loop_gain=184.041, ugf_hz=1.245003e+07, ph_ugf=-9.791665e+01, ugf_mhz=12.45, pm_deg=82.0833 |
-| ss_bcs |  | loop_gain=64.6548, ugf_hz=1.080172e+07, ph_ugf=-1.130383e+02, ugf_mhz=10.8017, pm_deg=66.9617 |
+| ss_cold_lv |  | loop_gain=125.37, ugf_hz=1.189715e+07, ph_ugf=-1.027109e+02, ugf_mhz=11.8971, pm_deg=77.2891 |
+| ff_hot_lv |  | loop_gain=84.9453, ugf_hz=1.028268e+07, ph_ugf=-1.078663e+02, ugf_mhz=10.2827, pm_deg=72.1337 |
+| ff_wcs |  | loop_gain=184.467, ugf_hz=1.230610e+07, ph_ugf=-9.907371e+01, ugf_mhz=12.3061, pm_deg=80.9263 |
+| ss_bcs |  | loop_gain=64.5134, ugf_hz=1.070322e+07, ph_ugf=-1.142516e+02, ugf_mhz=10.7032, pm_deg=65.7484 |
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | dm_stability | met on the schematic: 78.6233 deg (at least 60) at ss_cold_lv | met, exit 0, 8 s |
-| ff_hot_lv | dm_stability | met on the schematic: 73.2817 deg (at least 60) at ff_hot_lv | met, exit 0, 6 s |
-| ff_wcs | dm_stability | met on the schematic: 82.0833 deg (at least 60) at ff_wcs | met, exit 0, 7 s |
-| ss_bcs | dm_stability | met on the schematic: 66.9617 deg (at least 60) at ss_bcs | met, exit 0, 6 s |
+| ss_cold_lv | dm_stability | met on the schematic: 77.2891 deg (at least 60) at ss_cold_lv | met, exit 0, 7 s |
+| ff_hot_lv | dm_stability | met on the schematic: 72.1337 deg (at least 60) at ff_hot_lv | met, exit 0, 6 s |
+| ff_wcs | dm_stability | met on the schematic: 80.9263 deg (at least 60) at ff_wcs | met, exit 0, 8 s |
+| ss_bcs | dm_stability | met on the schematic: 65.7484 deg (at least 60) at ss_bcs | met, exit 0, 6 s |
 
 ### cmloop
 
 | corner | point | figures printed by the bench |
 |---|---|---|
-| ss_cold_lv |  | cm_op_err_mv=-1.08568, loop_gain=287.244, ugf_hz=4.751691e+07, ph_ugf=-1.022382e+02, ugf_mhz=47.5169, pm_deg=77.7618 |
-| ff_hot_lv |  | cm_op_err_mv=-2.69026, loop_gain=180.531, ugf_hz=3.784289e+07, ph_ugf=-1.051662e+02, ugf_mhz=37.8429, pm_deg=74.8338 |
-| ff_wcs |  | cm_op_err_mv=-0.843356, loop_gain=416.779, ugf_hz=4.840672e+07, ph_ugf=-1.027731e+02, ugf_mhz=48.4067, pm_deg=77.2269 |
-| ss_bcs |  | cm_op_err_mv=-2.48049, loop_gain=135.077, ugf_hz=3.829502e+07, ph_ugf=-1.044702e+02, ugf_mhz=38.295, pm_deg=75.5298 |
+| ss_cold_lv |  | cm_op_err_mv=-1.00712, loop_gain=287.468, ugf_hz=4.717820e+07, ph_ugf=-1.014202e+02, ugf_mhz=47.1782, pm_deg=78.5798 |
+| ff_hot_lv |  | cm_op_err_mv=-1.26883, loop_gain=179.481, ugf_hz=3.656523e+07, ph_ugf=-1.049342e+02, ugf_mhz=36.5652, pm_deg=75.0658 |
+| ff_wcs |  | cm_op_err_mv=-0.724074, loop_gain=417.393, ugf_hz=4.773195e+07, ph_ugf=-1.020567e+02, ugf_mhz=47.7319, pm_deg=77.9433 |
+| ss_bcs |  | cm_op_err_mv=-1.83118, loop_gain=134.604, ugf_hz=3.705296e+07, ph_ugf=-1.040005e+02, ugf_mhz=37.053, pm_deg=75.9995 |
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | cm_stability | met on the schematic: 77.7618 deg (at least 45) at ss_cold_lv | met, exit 0, 4 s |
-| ff_hot_lv | cm_stability | met on the schematic: 74.8338 deg (at least 45) at ff_hot_lv | met, exit 0, 4 s |
-| ff_wcs | cm_stability | met on the schematic: 77.2269 deg (at least 45) at ff_wcs | met, exit 0, 5 s |
-| ss_bcs | cm_stability | met on the schematic: 75.5298 deg (at least 45) at ss_bcs | met, exit 0, 4 s |
+| ss_cold_lv | cm_stability | met on the schematic: 78.5798 deg (at least 45) at ss_cold_lv | met, exit 0, 5 s |
+| ff_hot_lv | cm_stability | met on the schematic: 75.0658 deg (at least 45) at ff_hot_lv | met, exit 0, 4 s |
+| ff_wcs | cm_stability | met on the schematic: 77.9433 deg (at least 45) at ff_wcs | met, exit 0, 4 s |
+| ss_bcs | cm_stability | met on the schematic: 75.9995 deg (at least 45) at ss_bcs | met, exit 0, 4 s |
 
 ### main
 
@@ -173,23 +172,23 @@ Run on 2026-12-25 18:23 at commit 54f2681 (working tree with uncommitted changes
 
 | corner | row | verdict as printed | run |
 |---|---|---|---|
-| ss_cold_lv | cal_time | met on the schematic: 3.77084 us (at most 10) at ss_cold_lv | met, exit 0, 73 s |
-| ss_cold_lv | supply_current (stated at tt only) | met on the schematic: 402.71 uA (at most 450) at ss_cold_lv | met, exit 0, 73 s |
-| ss_cold_lv | main_tt (stated at tt only) | met on the schematic: 3.96287 V/V (at least 3.9, at most 4.1) at ss_cold_lv | met, exit 0, 73 s |
-| ss_cold_lv | main | met on the schematic: 3.96287 V/V (at least 3.9, at most 4.1) at ss_cold_lv | met, exit 0, 73 s |
-| ss_cold_lv | bias_settle | met on the schematic: 0.00320985 % (at most 1) at ss_cold_lv | met, exit 0, 73 s |
-| ff_hot_lv | cal_time | met on the schematic: 3.77084 us (at most 10) at ff_hot_lv | missed, exit 1, 74 s |
-| ff_hot_lv | supply_current (stated at tt only) | missed on the schematic: 466.951 uA (at most 450) at ff_hot_lv | missed, exit 1, 74 s |
-| ff_hot_lv | main_tt (stated at tt only) | met on the schematic: 3.9439 V/V (at least 3.9, at most 4.1) at ff_hot_lv | missed, exit 1, 74 s |
-| ff_hot_lv | main | met on the schematic: 3.9439 V/V (at least 3.9, at most 4.1) at ff_hot_lv | missed, exit 1, 74 s |
-| ff_hot_lv | bias_settle | met on the schematic: 0.00192612 % (at most 1) at ff_hot_lv | missed, exit 1, 74 s |
-| ff_wcs | cal_time | met on the schematic: 3.77082 us (at most 10) at ff_wcs | met, exit 0, 74 s |
-| ff_wcs | supply_current (stated at tt only) | met on the schematic: 444.532 uA (at most 450) at ff_wcs | met, exit 0, 74 s |
-| ff_wcs | main_tt (stated at tt only) | met on the schematic: 3.97438 V/V (at least 3.9, at most 4.1) at ff_wcs | met, exit 0, 74 s |
-| ff_wcs | main | met on the schematic: 3.97438 V/V (at least 3.9, at most 4.1) at ff_wcs | met, exit 0, 74 s |
-| ff_wcs | bias_settle | met on the schematic: 0.00247046 % (at most 1) at ff_wcs | met, exit 0, 74 s |
-| ss_bcs | cal_time | met on the schematic: 3.77085 us (at most 10) at ss_bcs | met, exit 0, 73 s |
-| ss_bcs | supply_current (stated at tt only) | met on the schematic: 438.145 uA (at most 450) at ss_bcs | met, exit 0, 73 s |
-| ss_bcs | main_tt (stated at tt only) | met on the schematic: 3.92574 V/V (at least 3.9, at most 4.1) at ss_bcs | met, exit 0, 73 s |
-| ss_bcs | main | met on the schematic: 3.92574 V/V (at least 3.9, at most 4.1) at ss_bcs | met, exit 0, 73 s |
-| ss_bcs | bias_settle | met on the schematic: 0.00536771 % (at most 1) at ss_bcs | met, exit 0, 73 s |
+| ss_cold_lv | cal_time | met on the schematic: 3.77084 us (at most 10) at ss_cold_lv | met, exit 0, 68 s |
+| ss_cold_lv | supply_current (stated at tt only) | met on the schematic: 402.71 uA (at most 450) at ss_cold_lv | met, exit 0, 68 s |
+| ss_cold_lv | main_tt (stated at tt only) | met on the schematic: 3.96287 V/V (at least 3.9, at most 4.1) at ss_cold_lv | met, exit 0, 68 s |
+| ss_cold_lv | main | met on the schematic: 3.96287 V/V (at least 3.9, at most 4.1) at ss_cold_lv | met, exit 0, 68 s |
+| ss_cold_lv | bias_settle | met on the schematic: 0.00320985 % (at most 1) at ss_cold_lv | met, exit 0, 68 s |
+| ff_hot_lv | cal_time | met on the schematic: 3.77084 us (at most 10) at ff_hot_lv | missed, exit 1, 70 s |
+| ff_hot_lv | supply_current (stated at tt only) | missed on the schematic: 466.951 uA (at most 450) at ff_hot_lv | missed, exit 1, 70 s |
+| ff_hot_lv | main_tt (stated at tt only) | met on the schematic: 3.9439 V/V (at least 3.9, at most 4.1) at ff_hot_lv | missed, exit 1, 70 s |
+| ff_hot_lv | main | met on the schematic: 3.9439 V/V (at least 3.9, at most 4.1) at ff_hot_lv | missed, exit 1, 70 s |
+| ff_hot_lv | bias_settle | met on the schematic: 0.00192612 % (at most 1) at ff_hot_lv | missed, exit 1, 70 s |
+| ff_wcs | cal_time | met on the schematic: 3.77082 us (at most 10) at ff_wcs | met, exit 0, 73 s |
+| ff_wcs | supply_current (stated at tt only) | met on the schematic: 444.532 uA (at most 450) at ff_wcs | met, exit 0, 73 s |
+| ff_wcs | main_tt (stated at tt only) | met on the schematic: 3.97438 V/V (at least 3.9, at most 4.1) at ff_wcs | met, exit 0, 73 s |
+| ff_wcs | main | met on the schematic: 3.97438 V/V (at least 3.9, at most 4.1) at ff_wcs | met, exit 0, 73 s |
+| ff_wcs | bias_settle | met on the schematic: 0.00247046 % (at most 1) at ff_wcs | met, exit 0, 73 s |
+| ss_bcs | cal_time | met on the schematic: 3.77085 us (at most 10) at ss_bcs | met, exit 0, 65 s |
+| ss_bcs | supply_current (stated at tt only) | met on the schematic: 438.145 uA (at most 450) at ss_bcs | met, exit 0, 65 s |
+| ss_bcs | main_tt (stated at tt only) | met on the schematic: 3.92574 V/V (at least 3.9, at most 4.1) at ss_bcs | met, exit 0, 65 s |
+| ss_bcs | main | met on the schematic: 3.92574 V/V (at least 3.9, at most 4.1) at ss_bcs | met, exit 0, 65 s |
+| ss_bcs | bias_settle | met on the schematic: 0.00536771 % (at most 1) at ss_bcs | met, exit 0, 65 s |

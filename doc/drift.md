@@ -6,7 +6,7 @@ You make the record with `python3 crossings/drift.py` from the project's root. T
 
 ## Run
 
-Run on 2026-12-25 18:40 at commit 54f2681 (working tree with uncommitted changes), without mismatch. The netlists, as signoff reported them: Schematic of misfold_bias, misfold_trimdac, misfold_cmp, misfold_fbnet.
+Run on 2026-12-25 19:24 at commit c45d9f0 (working tree clean), without mismatch. The netlists, as signoff reported them: Schematic of misfold_bias, misfold_trimdac, misfold_cmp, misfold_fbnet.
 
 | source offset (mV) | code found | offset after calibration (mV) | residual at -40 C (mV) | residual at 27 C (mV) | residual at 85 C (mV) |
 |---|---|---|---|---|---|
