@@ -1,6 +1,5 @@
 * static CM error figures
-* The current plot must be a DC sweep of the differential input at -75, 0 and +75 mV,
-* with nodes outp, outn and vref.
+* needs a DC sweep of the input at -75, 0 and +75 mV, with outp, outn and vref
 .control
 * compute CM error and output
 let cm_mv = 1000*((v(outp)+v(outn))/2 - v(vref))

@@ -1,6 +1,5 @@
 * common-mode settling time
-* The deck names its outputs op and on and its reference vref, and sets the initial
-* condition. settle_ns is the last time the CM error crosses 1 mV.
+* needs outputs op and on, reference vref and the deck's initial condition
 .control
 * Set settle_ok before the run, so that a failed run leaves it at 0 in the const plot.
 let settle_ok = 0

@@ -1,6 +1,5 @@
 * the IP as used
-* The source holds 0.20 V of common mode through 1 kOhm per side, each output drives 1 pF,
-* and the logic's pins come through 1 kOhm, with the comparator idle.
+* source at 0.20 V through 1 kOhm a side, 1 pF per output, logic pins through 1 kOhm
 
 Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5

@@ -1,8 +1,5 @@
 * loop gain by Tian's method
-* The deck breaks each half with a voltage source Vip / Vin from the driving node to
-* brkp / brkn and a current source Iip / Iin into brkp / brkn, all at AC 1. It sets hs
-* to 1 with the n half at phase 0 for common mode, or to -1 with phase 180 for
-* differential.
+* needs sources Vip, Vin into brkp, brkn and Iip, Iin at AC 1, and hs (1 CM, -1 DM)
 .control
 * Set tian_ok before the runs, so that a failed step leaves it at 0 in the const plot.
 let tian_ok = 0

@@ -1,6 +1,5 @@
 * misfold_cmfb: differential-difference CMFB
-* after a paper on a fast, low-settling-error continuous-time CMFB: the correction current
-* goes straight into the folded branches, with no diode in its path
+* after a paper on a fast, low-settling-error continuous-time CMFB (no diode in the path)
 .subckt misfold_cmfb VDD VSS OP ON VREF TP TN VBT VBS VBP VBPC VBN
 
 * pair A, OP against VREF
