@@ -39,7 +39,8 @@ XMBMP GP BDP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMBDN BDN BDN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBMN GN BDN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The pair's pull-down on GP is limited to its tail, too slow when the outputs recover from
-* 0 V and XP runs high. This device, off at XP near VBX, pulls GP down at once then.
+* 0 V and XP runs high. This device, nearly off at XP near VBX (at ff_hot it holds XP at
+* 0.22 V, 3 mV above the sinks' Vdsat), pulls GP down at once then.
 XMBAP GP XP VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBAN GN XN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
