@@ -11,7 +11,7 @@ all: rtl layout
 rtl:
 	$(MAKE) -C rtl
 
-# draw the core and its picture
+# draw the core (its PNG: layout/core.py --png doc/layout_core.png)
 layout:
 	$(PYTHON_EXE) layout/core.py
 
@@ -20,7 +20,7 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/misfold_core.gds misfold_core
 
 # one whole-IP transient at tt, no mismatch samples
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/misfold.toml main --corner tt --samples 0 -j 1
 
 tests: rtl

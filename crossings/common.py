@@ -14,3 +14,8 @@ def say(text):
 
 def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def tree_state():
+    """The commit and whether the work tree differs from it."""
+    return git("rev-parse", "--short", "HEAD") or "unknown", bool(git("status", "--porcelain"))

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from common import ROOT, git, say
+from common import ROOT, say, tree_state
 CONFIG = "crossings/misfold_crossings.toml"
 OFFSETS_MV = [5.0, 10.0, -5.0]
 HOLD_CORNERS = ["tt_cold", "tt", "tt_hot"]
@@ -147,8 +147,7 @@ def main():
 
     # note the tree before anything runs
     started = datetime.datetime.now()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = bool(git("status", "--porcelain"))
+    commit, dirty = tree_state()
     say(f"drift: offsets {', '.join(f'{v:+g}' for v in offsets)} mV, commit {commit}"
         f"{' (uncommitted changes)' if dirty else ''}")
 

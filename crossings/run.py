@@ -10,7 +10,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from common import ROOT, git, say
+from common import ROOT, say, tree_state
 CONFIG = "crossings/misfold_crossings.toml"
 BENCHES = ["ol", "cmstep", "cmdc", "trim", "dmloop", "cmloop", "main"]
 CORNERS = ["ss_cold_lv", "ff_hot_lv", "ff_wcs", "ss_bcs"]
@@ -263,8 +263,7 @@ def main():
 
     # note the tree before anything runs
     started = datetime.datetime.now()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = bool(git("status", "--porcelain"))
+    commit, dirty = tree_state()
     say(f"crossings: {len(benches)} benches at {len(corners)} corners, {jobs} at once, "
         f"commit {commit}{' (uncommitted changes)' if dirty else ''}")
 

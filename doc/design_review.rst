@@ -112,8 +112,8 @@ them.
      - At ss_cold the booster holds XP at 0.356 V; with 75 mV at the pins the low output's
        cascode has 10 mV of Vds and the incremental gain falls to 3.62.
      - serious
-     - Fixed. A PMOS-input booster holds XP at VBX, which tracks the sinks' Vdsat (0.18 V at
-       ss_cold), with a small pull-down device for fast CM recovery (design failures, item 26).
+     - Fixed. A PMOS-input booster holds XP at VBX, which tracks the sinks' Vdsat (about 0.18 V at
+       ss_cold in a scratch operating point), with a small pull-down device for fast CM recovery (design failures, item 26).
      - the project's row gain_swing (``cmdc.gain_swing``, every corner and both Vref)
    * - DR-18
      - Cf does not cancel the input pole; the DM loop crosses near 10 MHz and the step

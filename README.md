@@ -181,5 +181,5 @@ patches), `doc/` the review table, design failures, crossings and drift records,
 - The feedback network's resistors are large (Rin 150 kOhm). Rin alone adds about
   50 nV/rtHz at the input (sqrt(4kT x 150 kOhm) at 300 K, by hand), and the noise row states
   the OTA's own noise with the resistors excluded.
-- The output common mode sags by up to about 43 mV at full swing in the cold (row cm_swing,
-  listed as not met). The ADC sees it as a common-mode shift of its input.
+- The output common mode sags by up to 43.5 mV at full swing at ss_cold (row cm_swing in
+  the run above, listed as not met). The ADC sees it as a common-mode shift of its input.
