@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout rules main check tests signoff-run crossings drift clean
+.PHONY: all rtl layout model rules main check tests signoff-run crossings drift clean
 
-all: rtl layout
+all: rtl layout model
 
 rtl:
 	$(MAKE) -C rtl
@@ -14,6 +14,13 @@ rtl:
 # draw the core (its PNG: layout/core.py --png doc/layout_core.png)
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# compile the OTA model (the model bench compiles its own copy)
+model: build/model/misfold_ota.osdi
+
+build/model/misfold_ota.osdi: model/misfold_ota.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # measure LU.b and the wide-metal spacing on the drawn core
 rules: layout
@@ -25,6 +32,7 @@ main: rtl layout
 
 tests: rtl
 	bash tests/run_tests.sh
+	python3 tests/test_model.py
 	$(PYTHON_EXE) tests/test_rules.py
 
 signoff-run: rtl layout

@@ -54,14 +54,13 @@ Vin brkn on dc 0 ac 1
 Iip 0 brkp dc 0 ac 1
 Iin 0 brkn dc 0 ac 1
 .option method=gear reltol=1e-4
+.save v(brkp) v(brkn) i(vip) i(vin) v(op) v(on) v(vref)
 .control
 set num_threads=1
 
-* print the CM error at the operating point
+* keep the operating point
 op
-let cm_op_err_mv = 1000*((v(op)+v(on))/2 - v(vref))
-echo "cm_op_err_mv = $&cm_op_err_mv"
-set hs = 1
+write op.raw v(op) v(on) v(vref)
 .endc
 .include $ROOT/benches/loop_tian.inc
 .end

@@ -8,6 +8,7 @@ misfold cmstep: output common-mode settling
 .save v(op) v(on) v(vref)
 .control
 set num_threads=1
+tran 0.05n 400n
+write cmstep.raw v(op) v(on) v(vref)
 .endc
-.include $ROOT/benches/cm_settle.inc
 .end

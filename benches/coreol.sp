@@ -11,14 +11,14 @@ misfold coreol: open-loop DC gain of the drawn core, OTA configuration
 .save v(op) v(on) v(vref)
 .control
 set num_threads=1
+
+* keep the operating point
 op
-let vcm_mv = 1000*((v(op)+v(on))/2 - v(vref))
-let vdiff_mv = 1000*(v(op)-v(on))
-echo "coreol_op_cm_err_mv = $&vcm_mv"
-echo "coreol_op_diff_mv = $&vdiff_mv"
+write coreol.raw v(op) v(on) v(vref)
+
+* add the AC run
+set appendwrite
 ac dec 20 1 100k
-let adb = db(v(op) - v(on))
-meas ac gain_db find adb at=10
-echo "gain_db = $&gain_db"
+write coreol.raw v(op) v(on)
 .endc
 .end

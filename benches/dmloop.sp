@@ -46,9 +46,9 @@ Vin brkn on dc 0 ac 1 180
 Iip 0 brkp dc 0 ac 1
 Iin 0 brkn dc 0 ac 1 180
 .option method=gear reltol=1e-4
+.save v(brkp) v(brkn) i(vip) i(vin)
 .control
 set num_threads=1
-set hs = -1
 .endc
 .include $ROOT/benches/loop_tian.inc
 .end

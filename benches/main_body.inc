@@ -42,37 +42,10 @@ Rinn inn_s inn 1k
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(en) v(done) v(vdd) i(vsup) v(sgn) v(m0) v(m1) v(m2)
-+ v(m3) v(m4) v(m5) v(cmpen) v(cmp) v(clk) v(xamp.xcmp.lp) v(xamp.xcmp.ln)
++ v(m3) v(m4) v(m5) v(cmpen) v(clk) v(xamp.xcmp.lp) v(xamp.xcmp.ln)
 + v(xamp.vbp) v(xamp.vbpc) v(xamp.vbnc) v(xamp.vbn) v(xamp.vbt) v(xamp.vbs) v(xamp.vbd)
 .control
 set num_threads=1
 tran 0.5n 6.6u 0 2n
-.endc
-.include $ROOT/benches/main_figures.inc
-.control
-* time the last decision, from CLK's fall to the latch nodes VDD/2 apart
-if done_ok = 1
-let clkn = v(clk)/vdd_end
-let latn = abs(v(xamp.xcmp.lp) - v(xamp.xcmp.ln))/vdd_end
-let t_from = t_done - 90n
-meas tran t_ev when clkn=0.5 fall=1 from=$&t_from
-meas tran t_dec when latn=0.5 rise=1 from=$&t_ev
-let cmp_last_ns = (t_dec - t_ev)*1e9
-echo "cmp_last_ns = $&cmp_last_ns"
-
-* check each bias at the sign decision against its value at the end of the run
-let t_sign = t_en + 2.52u
-let bias_worst_pct = 0
-foreach b vbp vbpc vbnc vbn vbt vbs vbd
-  let vb = v(xamp.$b)
-  let vb_end = vb[length(vb)-1]
-  meas tran vb_sign find v(xamp.$b) at=$&t_sign
-  let dist_pct = 100*abs(vb_sign - vb_end)/vb_end
-  echo "bias_{$b}_pct = $&dist_pct"
-  if dist_pct > bias_worst_pct
-    let bias_worst_pct = dist_pct
-  end
-end
-echo "bias_settle_pct = $&bias_worst_pct"
-end
+write main.raw
 .endc

@@ -7,25 +7,13 @@ misfold ol: open-loop gain and bandwidth
 .control
 set num_threads=1
 
-* check the operating point
+* keep the operating point
 op
-let vcm_mv = 1000*((v(op)+v(on))/2 - v(vref))
-let vdiff_mv = 1000*(v(op)-v(on))
-echo "ol_op_cm_err_mv = $&vcm_mv"
-echo "ol_op_diff_mv = $&vdiff_mv"
+write ol.raw v(op) v(on) v(vref)
 
-* measure gain and UGB
+* add the AC run
+set appendwrite
 ac dec 40 1 10g
-let adm = v(op) - v(on)
-let adb = db(adm)
-meas ac gain_db find adb at=10
-meas ac ugb_hz when adb=0 fall=1
-let ph = 180/pi*cph(adm)
-meas ac ph_ugb find ph at=ugb_hz
-let ugb_mhz = ugb_hz/1e6
-let ol_pm_deg = 180 + ph_ugb
-echo "gain_db = $&gain_db"
-echo "ugb_mhz = $&ugb_mhz"
-echo "ol_pm_deg = $&ol_pm_deg"
+write ol.raw v(op) v(on)
 .endc
 .end

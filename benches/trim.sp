@@ -17,7 +17,6 @@ let unit_mv = 1000*abs(dout[length(dout) - 1] - dout[0])/4
 let swing = (dout - dout[0])/(dout[length(dout) - 1] - dout[0])
 let trip_frac = 0
 meas dc trip_frac when swing=0.5 cross=1
-let ncodes = 0
 if (unit_mv > 0.05) and (trip_frac > 0.3)
   let trip_v = trip_frac*v(vdd_s)[0]
   echo "trip_v = $&trip_v"
@@ -26,38 +25,9 @@ if (unit_mv > 0.05) and (trip_frac > 0.3)
   * Each step starts from the last one's solution; none falls back to gmin stepping.
   alter vtrip dc = $&trip_frac
   dc vcode -63 63 0.03125
-  let off_all = 1000*(v(outp) - v(outn))/4
-  let nsteps = length(off_all)
-  set sweep = $curplot
-
-  * gather the integer codes
-  * A sweep that stops early leaves fewer than 127 codes, and then no figure.
-  setplot new
-  let nsteps = {$sweep}.nsteps
-  let ncodes = 0
-  while ncodes*32 < nsteps
-    let step_code = {$sweep}.code[ncodes*32]
-    if abs(step_code - ncodes + 63) > 1e-9
-      break
-    end
-    let ncodes = ncodes + 1
-  end
-  if ncodes > 0
-    let code = vector(ncodes) - 63
-    let off_mv = vector(ncodes)
-    let k = 0
-    while k < ncodes
-      let off_mv[k] = {$sweep}.off_all[k*32]
-      let k = k + 1
-    end
-
-    * print the whole curve
-    print code off_mv
-  end
+  write trim.raw v(outp) v(outn) v(code)
 else
-  echo "trim: no trip point found in the steering logic: no figure"
+  echo "trim: no trip point found in the steering logic: no sweep"
 end
-echo "trim_codes = $&ncodes"
 .endc
-.include $ROOT/benches/trim_figures.inc
 .end

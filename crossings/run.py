@@ -113,11 +113,13 @@ def logged_figures(folder, corner):
         return []
     figures = []
     for point in sorted(os.listdir(folder)):
-        log = os.path.join(folder, point, "run.log")
-        if not point.startswith(corner) or not os.path.isfile(log):
+        logs = [os.path.join(folder, point, name) for name in ("run.log", "post.log")]
+        if not point.startswith(corner) or not os.path.isfile(logs[0]):
             continue
-        with open(log, errors="replace") as f:
-            found = [f"{m.group(1)}={m.group(2)}" for m in map(LOGGED.match, f) if m]
+        found = []
+        for log in filter(os.path.isfile, logs):
+            with open(log, errors="replace") as f:
+                found += [f"{m.group(1)}={m.group(2)}" for m in map(LOGGED.match, f) if m]
         if found:
             figures.append((point_name(point, corner), ", ".join(found)))
     return figures

@@ -1,193 +1,408 @@
 #!/usr/bin/env python3
-"""Measurement tests."""
+"""Measurement tests"""
 import os
 import re
 import shutil
 import subprocess
 import sys
 
+import numpy as np
+from scipy import optimize
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import extract, rawfile  # noqa: E402
+
 CASES = os.path.join(ROOT, "tests", "cases")
-OUT = os.path.join(ROOT, "build", "tests")
-FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+OUT = os.path.join(ROOT, "build", "tests", "measure")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+results = []
 
 
-def run_deck(name, text):
-    """Run one deck and return its figures, its log and whether it ran clean."""
+def check(name, passed, detail=""):
+    results.append(bool(passed))
+    print(f"{'PASS' if passed else 'FAIL'} {name}" + (f": {detail}" if detail else ""), flush=True)
+
+
+def near(value, want, tolerance):
+    return value is not None and abs(value - want) <= tolerance
+
+
+def raises(function, *args, **kwargs):
+    """The message of the error that function raises, or None."""
+    try:
+        function(*args, **kwargs)
+    except (rawfile.RawFileError, extract.MeasureError) as error:
+        return str(error)
+    return None
+
+
+def run_deck(name, case, edits=()):
+    """Run a case deck, with text edits, in its own folder; return the folder and whether it ran clean."""
     folder = os.path.join(OUT, name)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-    # Point the relative includes at benches/
+    with open(os.path.join(CASES, case)) as f:
+        text = f.read()
+    for old, new in edits:
+        if old not in text:
+            raise RuntimeError(f"{old!r} is not in {case}")
+        text = text.replace(old, new)
     text = text.replace("../../benches/", os.path.join(ROOT, "benches") + "/")
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as f:
         f.write(text)
     try:
-        p = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                           text=True, timeout=300)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              timeout=300)
     except subprocess.TimeoutExpired:
-        return {}, "time-out", False
-    log = p.stdout + p.stderr
-    figs = {}
-    for line in log.splitlines():
-        m = FIG.match(line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-    bad = p.returncode != 0 or re.search(r"^\s*Error", log, re.M) is not None
-    return figs, log, not bad
+        return folder, False
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "ngspice.log"), "w") as f:
+        f.write(log)
+    return folder, done.returncode == 0 and not re.search(r"^\s*Error", log, re.M)
 
 
-def read(case):
-    with open(os.path.join(CASES, case)) as f:
-        return f.read()
+def run_post(folder, module, *args):
+    """Run a post script on a folder; return its figures, exit status and output."""
+    done = subprocess.run([sys.executable, "-m", f"measure.{module}", *args, folder], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures, done.returncode, done.stdout + done.stderr
 
 
-def near(value, want, tol):
-    return value is not None and abs(value - want) <= tol
+def expect(name, figures, want, ran=True, status=0, got=0, absent=()):
+    """Check a post script's figures against want {figure: (value, tolerance)}, its exit status and
+    the figures that must be absent."""
+    wrong = [n for n, (value, tolerance) in want.items() if not near(figures.get(n), value, tolerance)]
+    present = [n for n in absent if n in figures]
+    detail = ", ".join(f"{n} {figures.get(n)}" for n in list(want) + list(absent))
+    if not ran:
+        detail = "ngspice failed; " + detail
+    check(name, ran and got == status and not wrong and not present, f"exit {got}; {detail}")
 
 
-RESULTS = []
+# raw file reader
+
+def write_copy(name, data):
+    path = os.path.join(OUT, "raw_broken", name)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "wb") as f:
+        f.write(data)
+    return path
 
 
-def check(name, cond, detail):
-    RESULTS.append((name, cond))
-    print(("PASS " if cond else "FAIL ") + name + ": " + detail)
+def refused(name, data):
+    message = raises(rawfile.read, write_copy(name, data))
+    return message, message
 
 
-def tian_cases():
-    base = read("tian_two_pole.sp")
-    figs, log, ok = run_deck("tian_dm", base)
-    check("tian differential: loop gain 909.1, ugf 0.906 MHz, pm 85.4 deg",
-          ok and near(figs.get("loop_gain"), 909.1, 5) and near(figs.get("ugf_mhz"), 0.906, 0.01)
-          and near(figs.get("pm_deg"), 85.4, 0.5), str(figs))
-    # Inject in common mode, which sees the same half-circuit loop
-    cm = base.replace("ac 1 180", "ac 1").replace("set hs = -1", "set hs = 1")
-    figs, log, ok = run_deck("tian_cm", cm)
-    check("tian common mode: the same loop gain and margin",
-          ok and near(figs.get("loop_gain"), 909.1, 5) and near(figs.get("pm_deg"), 85.4, 0.5), str(figs))
-    # Reverse the feedback, which leaves no phase margin
-    pos = base.replace("G1p 0 n1p 0 brkp 1m", "G1p 0 n1p brkp 0 1m").replace(
-        "G1n 0 n1n 0 brkn 1m", "G1n 0 n1n brkn 0 1m")
-    figs, log, ok = run_deck("tian_positive", pos)
-    check("tian positive feedback: loop gain -909, pm_deg 0",
-          ok and near(figs.get("loop_gain"), -909.1, 5) and figs.get("pm_deg") == 0.0, str(figs))
-    # Drop the n half's voltage injection, which must fail
-    garbled = base.replace("Vin brkn on dc 0 ac 1 180\n", "")
-    figs, log, ok = run_deck("tian_garbled", garbled)
-    check("tian garbled deck fails", (not ok) and "pm_deg" not in figs, "ok=%s figs=%s" % (ok, figs))
+def reader_cases():
+    folder, ok = run_deck("raw_formats", "raw_formats.sp")
+    check("raw formats deck runs", ok, folder)
+    if not ok:
+        return
+    binary_path = os.path.join(folder, "binary.raw")
+    ascii_path = os.path.join(folder, "ascii.raw")
+    binary = rawfile.read(binary_path)
+    text = rawfile.read(ascii_path)
+
+    # compare the two formats plot by plot
+    names = [p.plotname for p in binary]
+    check("binary file holds the operating point, transient and AC plots",
+          names == ["Operating Point", "Transient Analysis", "AC Analysis"], str(names))
+    same = len(binary) == len(text) and all(
+        a.plotname == b.plotname and a.names == b.names and a.is_complex == b.is_complex
+        and a.data.shape == b.data.shape and np.allclose(a.data, b.data, rtol=1e-14, atol=0)
+        for a, b in zip(binary, text))
+    check("binary and ASCII files read equal", same, f"{binary} / {text}")
+
+    # check the values against the circuit
+    op, transient, ac = binary
+    check("transient plot is real, AC plot complex", not transient.is_complex and ac.is_complex)
+    check("operating point: v(a) = v(b) = 0.5 V, no current",
+          near(op["v(a)"][0], 0.5, 1e-12) and near(op["v(b)"][0], 0.5, 1e-9)
+          and abs(op["i(v1)"][0]) < 1e-12, str(op.data))
+    pole = 1 / (2 * np.pi * 1e3 * 100e-12)
+    want = 1 / (1 + 1j * ac.scale.real / pole)
+    check("AC plot: the RC low-pass at 1.59 MHz", np.allclose(ac["v(b)"], want, rtol=1e-9, atol=1e-12))
+
+    # refuse a missing, cut or garbled file
+    check("missing file raises", raises(rawfile.read, os.path.join(folder, "none.raw")))
+    with open(binary_path, "rb") as f:
+        data = f.read()
+    with open(ascii_path, "rb") as f:
+        lines = f.read().split(b"\n")
+    check("binary file cut short raises", *refused("cut.raw", data[:-100]))
+    check("ASCII file with fewer points than its header raises",
+          *refused("cut_ascii.raw", b"\n".join(lines[:-12]) + b"\n"))
+    last = data.rindex(b"No. Points: ")
+    end = data.index(b"\n", last)
+    more = str(int(data[last + 12:end]) + 1).encode()
+    check("header counting one point more than the binary block raises",
+          *refused("more.raw", data[:last + 12] + more + data[end:]))
+    check("unknown header field raises", *refused("field.raw", data.replace(b"No. Points:", b"No. Pints:", 1)))
+    check("missing header field raises", *refused("flags.raw", data.replace(b"Flags: real\n", b"", 1)))
+    check("bad variable count raises",
+          *refused("count.raw", data.replace(b"No. Variables: 3", b"No. Variables: 3x", 1)))
+    check("unparsable number raises",
+          *refused("number.raw", b"\n".join(lines).replace(b"e+00\n", b"q+00\n", 1)))
 
 
-def settle_cases():
-    base = read("settle_rc.sp")
-    figs, log, ok = run_deck("settle_from0", base)
-    check("settle from 0 V: 63.1 ns", ok and near(figs.get("settle_ns"), 63.1, 0.5), str(figs))
-    # Start from 1.2 V
-    figs, log, ok = run_deck("settle_fromvdd", base.replace(".param start = 0", ".param start = 1.2"))
-    check("settle from 1.2 V: 64.8 ns", ok and near(figs.get("settle_ns"), 64.8, 0.5), str(figs))
-    # Slow the RC so that the run ends outside the band
-    figs, log, ok = run_deck("settle_slow", base.replace(".param tau = 10n", ".param tau = 200n"))
-    check("settle never within 1 mV: lower bound 400 ns, said",
-          ok and figs.get("settle_ns") == 400.0 and "lower bound" in log, str(figs))
-    # Start inside the band
-    figs, log, ok = run_deck("settle_inband", base.replace(".param start = 0", ".param start = 0.5502"))
-    check("settle starting inside the band: 0 ns", ok and figs.get("settle_ns") == 0.0, str(figs))
-    # Rename node op, which must fail
-    garbled = base.replace("Rp vref op", "Rp vref opx").replace("Cp op 0", "Cp opx 0").replace(
-        ".ic v(op)=", ".ic v(opx)=")
-    figs, log, ok = run_deck("settle_garbled", garbled)
-    check("settle garbled deck (no node op) fails", not ok and "settle_ns" not in figs,
-          "ok=%s figs=%s" % (ok, figs))
+# extractors on synthetic data
+
+def waveform_cases():
+    rng = np.random.default_rng(1)
+    t = np.sort(np.concatenate([np.linspace(0, 400e-9, 3001), rng.uniform(0, 400e-9, 500)]))
+    y = 0.55 - 0.55 * np.exp(-t / 10e-9)
+    settle = extract.settling_time(t, y, 0.55, 1e-3)
+    check("exponential: within 1 mV after 10 ns ln(550) = 63.10 ns",
+          near(settle, 10e-9 * np.log(550), 0.02e-9), f"{settle * 1e9:.4f} ns")
+    tau = extract.time_constant(t, y)
+    check("exponential: time constant 10 ns", near(tau, 10e-9, 1e-12), f"{tau * 1e9:.5f} ns")
+    inside = 0.55 + 0.5e-3 * np.exp(-t / 10e-9)
+    check("exponential inside the band throughout: 0", extract.settling_time(t, inside, 0.55, 1e-3) == 0.0)
+    slow = 0.55 - 0.55 * np.exp(-t / 200e-9)
+    check("exponential still outside the band at the end raises",
+          raises(extract.settling_time, t, slow, 0.55, 1e-3))
+    ramp = extract.window_average(t, 2 * t, 100e-9, 200e-9)
+    check("window average of a ramp is its midpoint value", near(ramp, 300e-9, 1e-15), f"{ramp:g}")
+    rise = extract.crossing(t, y, 0.55 * (1 - np.exp(-1)), direction=1)
+    check("rising crossing of 63.2 % at one time constant", near(rise, 10e-9, 0.01e-9), f"{rise * 1e9:.4f} ns")
+
+    # add a third harmonic at -60 dBc, on an uneven time grid
+    tt = np.sort(np.concatenate([[0, 1e-3], rng.uniform(0, 1e-3, 20000)]))
+    tone = np.sin(2 * np.pi * 1e4 * tt) + 1e-3 * np.sin(2 * np.pi * 3e4 * tt + 0.3)
+    hd3 = extract.harmonic_dbc(tt, tone, 1e4, 3)
+    check("third harmonic of a known tone: -60 dBc", near(hd3, -60, 0.1), f"{hd3:.3f} dBc")
+
+
+def ac_cases():
+    # build a one-pole table, 1 kHz and 1000, on a grid off the decades
+    f = 1.3 * 10 ** np.arange(0, 8.01, 0.1)
+    h = 1000 / (1 + 1j * f / 1e3)
+    gain = extract.dc_gain(f, h)
+    check("one pole: DC gain 1000", near(gain, 1000, 0.01), f"{gain:.4f}")
+    corner = extract.corner_frequency(f, h)
+    check("one pole: -3 dB at 1 kHz", near(corner, 1e3, 10), f"{corner:.2f} Hz")
+    a0, poles = extract.fit_poles(f, h, 1)
+    check("one pole: fitted pole 1 kHz, gain 1000",
+          near(poles[0], 1e3, 1e-3) and near(abs(a0), 1000, 1e-6), f"{poles}, {abs(a0)}")
+    crossover = extract.unity_gain_frequency(f, h)
+    check("one pole: unity gain at 1 MHz", near(crossover, 1e6 * np.sqrt(1 - 1e-6), 100), f"{crossover:.1f} Hz")
+    check("one pole: 60 dB at 10 Hz", near(extract.gain_db_at(f, h, 10.0), 60, 0.001))
+    check("gain below 1 has no unity-gain frequency, raises", raises(extract.unity_gain_frequency, f, h / 2000))
+
+    # put the second pole at the crossover, for 45 deg
+    # The crossover, 3.3 MHz, falls between the grid's points at 3.16 and 3.98 MHz.
+    f = 10 ** np.arange(0, 9.01, 0.1)
+    crossover = 3.3e6
+    a0 = 1e5
+    first = crossover / np.sqrt((a0 / np.sqrt(2)) ** 2 - 1)
+    h = a0 / ((1 + 1j * f / first) * (1 + 1j * f / crossover))
+    want = 180 - np.degrees(np.arctan(crossover / first)) - 45
+    margin, found = extract.phase_margin(f, h)
+    check("two poles, the second at the crossover: margin 45 deg within 0.5",
+          near(margin, want, 0.5) and near(margin, 45, 0.5), f"{margin:.3f} deg (exact {want:.4f})")
+    check("two poles: crossover 3.3 MHz within 1 %", near(found, crossover, 0.01 * crossover), f"{found:.4g} Hz")
+    fitted_gain, poles = extract.fit_poles(f, h, 2)
+    check("two poles: fitted poles 46.7 Hz and 3.3 MHz",
+          np.allclose(poles, [first, crossover], rtol=1e-6) and near(abs(fitted_gain), a0, 1e-3 * a0), f"{poles}")
+    check("negative loop gain (positive feedback) has no margin, raises", raises(extract.phase_margin, f, -h))
+
+
+def worse_cases():
+    check("worse of 2 and 4 mV errors, both orders: 4",
+          extract.worse(2.0, 4.0) == 4.0 and extract.worse(4.0, 2.0) == 4.0)
+    check("worse of gains 3.95 and 3.97, both orders: 3.95",
+          extract.worse(3.95, 3.97, larger_is_worse=False) == 3.95
+          and extract.worse(3.97, 3.95, larger_is_worse=False) == 3.95)
+
+
+def trim_offsets(c, mirror=False, flip=False):
+    # Offsets in mV: -0.25 mV a code, 0.5 mV from code 9 to 10, the negative end stretched by 10 %
+    if mirror:
+        return -trim_offsets(-c)
+    o = -0.275 * c if c < 0 else -0.25 * c
+    o = o - 0.25 if c > 9 else o
+    return -o if flip else o
 
 
 def trim_cases():
-    base = read("trim_linear.sp")
-    figs, log, ok = run_deck("trim_linear", base)
-    check("trim: odd step 0.5, positive end the smaller (16.0 of 16.0 / 17.325), slope -1",
-          ok and near(figs.get("step_max_mv"), 0.5, 1e-6) and near(figs.get("range_mv"), 16.0, 1e-6)
-          and near(figs.get("range_neg_mv"), 17.325, 1e-6) and figs.get("slope_sign") == -1.0, str(figs))
-    # Mirror the stretch and the odd step
-    mirror = base.replace("  if c < 0\n    let o = -0.275*c", "  if c > 0\n    let o = -0.275*c").replace(
-        "  if c > 9\n    let o = o - 0.25", "  if c < -9\n    let o = o + 0.25")
-    figs, log, ok = run_deck("trim_mirror", mirror)
-    check("trim mirrored: negative end the smaller (16.0 of 17.325 / 16.0), step 0.5",
-          ok and near(figs.get("range_mv"), 16.0, 1e-6) and near(figs.get("range_pos_mv"), 17.325, 1e-6)
-          and near(figs.get("step_max_mv"), 0.5, 1e-6), str(figs))
-    # Flip the DAC's sign
-    flipped = base.replace("  let off_mv[c + 63] = o", "  let off_mv[c + 63] = -o")
-    figs, log, ok = run_deck("trim_flipped", flipped)
-    check("trim of the other sign: slope_sign +1", ok and figs.get("slope_sign") == 1.0, str(figs))
-    # Stop one code short
-    short = base.replace("while c < 64", "while c < 63")
-    figs, log, ok = run_deck("trim_short", short)
-    check("trim with 126 codes prints no figure", "range_mv" not in figs and "step_max_mv" not in figs,
-          str(figs))
+    codes = np.arange(-63, 64)
+    base = extract.trim_figures(codes, [trim_offsets(c) for c in codes])
+    check("trim: step 0.5, range 16.0 of 16.0 / 17.325, slope -1",
+          near(base["step_max"], 0.5, 1e-9) and near(base["range"], 16.0, 1e-9)
+          and near(base["range_neg"], 17.325, 1e-9) and near(base["step_min"], 0.25, 1e-9)
+          and base["slope_sign"] == -1, str(base))
+    mirror = extract.trim_figures(codes, [trim_offsets(c, mirror=True) for c in codes])
+    check("trim mirrored: range 16.0 of 17.325 / 16.0",
+          near(mirror["range"], 16.0, 1e-9) and near(mirror["range_pos"], 17.325, 1e-9), str(mirror))
+    flipped = extract.trim_figures(codes, [trim_offsets(c, flip=True) for c in codes])
+    check("trim of the other sign: slope +1", flipped["slope_sign"] == 1, str(flipped))
+    shuffled = np.random.default_rng(3).permutation(codes)
+    again = extract.trim_figures(shuffled, [trim_offsets(c) for c in shuffled])
+    check("trim codes in any order give the same figures", again == base)
+    short = codes[:-1]
+    check("trim with 126 codes raises", raises(extract.trim_figures, short, [trim_offsets(c) for c in short]))
 
 
-def cm_error_cases():
-    base = read("cm_errors_linear.sp")
-    figs, log, ok = run_deck("cm_errors", base)
-    check("cm errors: 1 mV at rest, 4 mV at the positive end (ends 2 and 4)",
-          ok and near(figs.get("err_mv"), 1.0, 1e-6) and near(figs.get("err_swing_mv"), 4.0, 1e-6)
-          and near(figs.get("err_swing_neg_mv"), 2.0, 1e-6), str(figs))
-    # Mirror the CM slope
-    mirror = base.replace("0.040*v(vdiff)", "-0.040*v(vdiff)")
-    figs, log, ok = run_deck("cm_errors_mirror", mirror)
-    check("cm errors mirrored: 4 mV at the negative end (ends 4 and 2)",
-          ok and near(figs.get("err_swing_mv"), 4.0, 1e-6) and near(figs.get("err_swing_pos_mv"), 2.0, 1e-6),
-          str(figs))
-    # Sweep five points
-    five = base.replace("dc vdiff -0.075 0.075 0.075", "dc vdiff -0.075 0.075 0.0375")
-    figs, log, ok = run_deck("cm_errors_five", five)
-    check("cm errors on a five-point sweep print no figure", "err_mv" not in figs, str(figs))
+# post scripts on decks with known answers
+
+def cmstep_cases():
+    for name, start, settle in (("from 0 V", "0", 10 * np.log(550)), ("from 1.2 V", "1.2", 10 * np.log(650))):
+        edits = ((".param start = 0", f".param start = {start}"),)
+        folder, ok = run_deck(f"settle_{start}", "settle_rc.sp", edits)
+        figures, status, _ = run_post(folder, "cmstep")
+        expect(f"cmstep post {name}: {settle:.2f} ns", figures, {"settle_ns": (settle, 0.1)}, ok, 0, status)
+    folder, ok = run_deck("settle_inband", "settle_rc.sp", ((".param start = 0", ".param start = 0.5502"),))
+    figures, status, _ = run_post(folder, "cmstep")
+    expect("cmstep post starting inside the band: 0 ns", figures, {"settle_ns": (0, 0)}, ok, 0, status)
+    folder, ok = run_deck("settle_slow", "settle_rc.sp", ((".param tau = 10n", ".param tau = 200n"),))
+    figures, status, output = run_post(folder, "cmstep")
+    expect("cmstep post never within 1 mV: no settle_ns, exit 1", figures, {}, ok and "not within 1 mV" in output,
+           1, status, ["settle_ns"])
+
+
+def tian_cases():
+    # compute the known loop's figures
+    f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
+    load = 1e3 * 10e3 / 11e3
+    f2 = 1 / (2 * np.pi * load * 15.915e-12)
+
+    def loop(f):
+        return 1e-3 * 1e6 * 1e-3 * load / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+    crossover = optimize.brentq(lambda f: abs(loop(f)) - 1, 1e3, 1e8) / 1e6
+    margin = 180 + np.degrees(np.angle(loop(crossover * 1e6)))
+    low = loop(10).real
+    want = {"loop_gain": (low, 1e-3 * low), "ugf_mhz": (crossover, 0.005 * crossover), "pm_deg": (margin, 0.5)}
+    folder, ok = run_deck("tian_dm", "tian_two_pole.sp")
+    figures, status, _ = run_post(folder, "loop", "dm")
+    expect(f"tian differential: loop gain {low:.1f}, crossover {crossover:.4f} MHz, margin {margin:.2f} deg",
+           figures, want, ok, 0, status)
+
+    # inject in common mode, which sees the same half-circuit loop
+    edits = (("Vin brkn on dc 0 ac 1 180", "Vin brkn on dc 0 ac 1"),
+             ("Iin 0 brkn dc 0 ac 1 180", "Iin 0 brkn dc 0 ac 1"))
+    folder, ok = run_deck("tian_cm", "tian_two_pole.sp", edits)
+    figures, status, _ = run_post(folder, "loop", "cm")
+    expect("tian common mode: the same loop gain and margin", figures, want, ok, 0, status)
+
+    # reverse the feedback, which leaves no margin
+    edits = (("G1p 0 n1p 0 brkp 1m", "G1p 0 n1p brkp 0 1m"), ("G1n 0 n1n 0 brkn 1m", "G1n 0 n1n brkn 0 1m"))
+    folder, ok = run_deck("tian_positive", "tian_two_pole.sp", edits)
+    figures, status, _ = run_post(folder, "loop", "dm")
+    expect(f"tian positive feedback: loop gain {-low:.1f}, no pm_deg, exit 1", figures,
+           {"loop_gain": (-low, 1e-3 * low)}, ok, 1, status, ["pm_deg", "ugf_mhz"])
+
+    # drop the n half's voltage injection
+    folder, ok = run_deck("tian_garbled", "tian_two_pole.sp", (("Vin brkn on dc 0 ac 1 180\n", ""),))
+    figures, status, _ = run_post(folder, "loop", "dm")
+    expect("tian deck without Vin: no figure, exit 1", figures, {}, True, 1, status, ["loop_gain", "pm_deg"])
+
+
+def cmdc_cases():
+    folder, ok = run_deck("cmdc", "cmdc_synthetic.sp")
+    figures, status, _ = run_post(folder, "cmdc")
+    expect("cmdc post: 1 mV at rest, 4 mV at the positive end, gain 3.7 at the negative end", figures,
+           {"err_mv": (1, 1e-6), "err_swing_mv": (4, 1e-6), "err_swing_neg_mv": (2, 1e-6),
+            "gain_swing": (3.7, 1e-4), "gain_swing_pos": (4.3, 1e-4)}, ok, 0, status)
+    edits = (("0.040*v(vdiff) + 2*v(vdiff) + v(vdiff)*v(vdiff)",
+              "-0.040*v(vdiff) + 2*v(vdiff) - v(vdiff)*v(vdiff)"),
+             ("0.040*v(vdiff) - 2*v(vdiff) - v(vdiff)*v(vdiff)",
+              "-0.040*v(vdiff) - 2*v(vdiff) + v(vdiff)*v(vdiff)"))
+    folder, ok = run_deck("cmdc_mirror", "cmdc_synthetic.sp", edits)
+    figures, status, _ = run_post(folder, "cmdc")
+    expect("cmdc post mirrored: 4 mV at the negative end, gain 3.7 at the positive end", figures,
+           {"err_swing_mv": (4, 1e-6), "err_swing_pos_mv": (2, 1e-6), "gain_swing": (3.7, 1e-4),
+            "gain_swing_neg": (4.3, 1e-4)}, ok, 0, status)
+    edits = (("dc vdiff -0.075 0.075 0.075", "dc vdiff -0.075 0.075 0.0375"),)
+    folder, ok = run_deck("cmdc_five", "cmdc_synthetic.sp", edits)
+    figures, status, _ = run_post(folder, "cmdc")
+    expect("cmdc post on a five-point sweep: no figure, exit 1", figures, {}, ok and not figures, 1, status)
+
+
+def trim_deck_cases():
+    folder, ok = run_deck("trim", "trim_synthetic.sp")
+    figures, status, _ = run_post(folder, "trim")
+    expect("trim post: 127 codes, step 0.5, range 16.0, slope -1", figures,
+           {"trim_codes": (127, 0), "step_max_mv": (0.5, 1e-6), "range_mv": (16, 1e-6),
+            "range_neg_mv": (17.325, 1e-6), "slope_sign": (-1, 0)}, ok, 0, status)
+    folder, ok = run_deck("trim_short", "trim_synthetic.sp", (("dc vcode -63 63", "dc vcode -63 62"),))
+    figures, status, _ = run_post(folder, "trim")
+    expect("trim post with 126 codes: no step or range, exit 1", figures, {"trim_codes": (126, 0)}, ok, 1, status,
+           ["step_max_mv", "range_mv"])
 
 
 def main_cases():
-    base = read("main_synthetic.sp")
-    figs, log, ok = run_deck("main_synthetic", base)
-    check("main figures: gain 4.024, offsets 2.0 / 0.3 mV, done 3.77 us, 500 uA, code +37, settled in 99.9 ns",
-          ok and near(figs.get("gain"), 4.024, 1e-3) and near(figs.get("offset_before_mv"), 2.0, 1e-3)
-          and near(figs.get("offset_after_mv"), 0.3, 1e-3) and near(figs.get("done_us"), 3.77, 2e-3)
-          and near(figs.get("settle_step_ns"), 99.9, 0.5)
-          and near(figs.get("idd_ua"), 500.0, 0.5) and figs.get("code_mag") == 37.0
-          and figs.get("code_sgn") == 1.0, str(figs))
-    # Mirror the offsets
-    mirror = base.replace(
-        "Vop outp 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.65)",
-        "Vop outp 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.6512)").replace(
-        "Von outn 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.45)",
-        "Von outn 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.4512)")
-    figs, log, ok = run_deck("main_mirror", mirror)
-    check("main figures mirrored: the same magnitudes, signs swapped",
-          ok and near(figs.get("offset_before_mv"), 2.0, 1e-3) and near(figs.get("offset_after_mv"), 0.3, 1e-3)
-          and near(figs.get("offset_before_signed_mv"), -2.0, 1e-3)
-          and near(figs.get("offset_after_signed_mv"), 0.3, 1e-3), str(figs))
-    # Raise DONE too late for the step
-    late = base.replace("pwl(0 0 4.9995u 0 5.0005u 1.2)", "pwl(0 0 5.3495u 0 5.3505u 1.2)")
-    figs, log, ok = run_deck("main_late_done", late)
-    check("main with DONE at 5.35 us: done_us 4.12 only, no gain or offsets",
-          ok and near(figs.get("done_us"), 4.12, 2e-3) and "gain" not in figs
-          and "offset_after_mv" not in figs, str(figs))
-    # Never raise DONE
-    never = base.replace("pwl(0 0 4.9995u 0 5.0005u 1.2)", "0")
-    figs, log, ok = run_deck("main_no_done", never)
-    check("main with no DONE: the run fails and prints no gain or done_us",
-          (not ok) and "gain" not in figs and "done_us" not in figs, "ok=%s figs=%s" % (ok, figs))
+    folder, ok = run_deck("main", "main_synthetic.sp")
+    figures, status, _ = run_post(folder, "main")
+    expect("main post: gain 4.024, offsets 2.0 / 0.3 mV, done 3.77 us, 500 uA, code +37, 99.9 ns, "
+           "decision 1.5 ns, biases 0.3125 %", figures,
+           {"gain": (4.024, 1e-4), "offset_before_mv": (2, 1e-4), "offset_after_mv": (0.3, 1e-4),
+            "done_us": (3.77, 1e-4), "idd_ua": (500, 0.01), "settle_step_ns": (99.9, 0.01),
+            "cmp_last_ns": (1.5, 0.001), "bias_settle_pct": (0.3125, 1e-4), "code_mag": (37, 0),
+            "code_sgn": (1, 0)}, ok, 0, status)
+
+    # mirror the offsets
+    edits = (("Vop outp 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.65)",
+              "Vop outp 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.6512)"),
+             ("Von outn 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.45)",
+              "Von outn 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.4512)"))
+    folder, ok = run_deck("main_mirror", "main_synthetic.sp", edits)
+    figures, status, _ = run_post(folder, "main")
+    expect("main post mirrored: the same magnitudes, signs swapped", figures,
+           {"offset_before_mv": (2, 1e-4), "offset_after_mv": (0.3, 1e-4),
+            "offset_before_signed_mv": (-2, 1e-4), "offset_after_signed_mv": (0.3, 1e-4)}, ok, 0, status)
+
+    # raise DONE too late for the windows
+    edits = (("pwl(0 0 4.9995u 0 5.0005u 1.2)", "pwl(0 0 5.3495u 0 5.3505u 1.2)"),)
+    folder, ok = run_deck("main_late_done", "main_synthetic.sp", edits)
+    figures, status, _ = run_post(folder, "main")
+    expect("main post with DONE at 5.35 us: done_us 4.12, no gain or offsets, exit 1", figures,
+           {"done_us": (4.12, 1e-4)}, ok, 1, status, ["gain", "offset_after_mv", "idd_ua"])
+
+    # never raise DONE
+    folder, ok = run_deck("main_no_done", "main_synthetic.sp", (("pwl(0 0 4.9995u 0 5.0005u 1.2)", "0"),))
+    figures, status, output = run_post(folder, "main")
+    said = "DONE never rose" in output
+    expect("main post with no DONE: no figure, exit 1", figures, {}, ok and not figures and said, 1, status,
+           ["done_us", "gain"])
+
+
+def missing_input_cases():
+    folder = os.path.join(OUT, "empty")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    for module in (["ol"], ["coreol"], ["noise"], ["cmstep"], ["cmdc"], ["trim"], ["loop", "dm"], ["loop", "cm"],
+                   ["main"]):
+        figures, status, _ = run_post(folder, *module)
+        name = " ".join(module)
+        expect(f"{name} post without its raw file: no figure, exit 1", figures, {}, not figures, 1, status)
 
 
 def main():
     if shutil.which("ngspice") is None:
-        print("FAIL: ngspice is not on PATH")
+        print("FAIL ngspice is not on PATH")
         print("0 passed, 1 failed")
         return 1
     os.makedirs(OUT, exist_ok=True)
-    tian_cases()
-    settle_cases()
-    trim_cases()
-    cm_error_cases()
-    main_cases()
-    passed = sum(1 for _, c in RESULTS if c)
-    failed = len(RESULTS) - passed
-    print("%d passed, %d failed" % (passed, failed))
+    for group in (reader_cases, waveform_cases, ac_cases, worse_cases, trim_cases, cmstep_cases, tian_cases,
+                  cmdc_cases, trim_deck_cases, main_cases, missing_input_cases):
+        print(f"== {group.__name__.replace('_cases', '').replace('_', ' ')}", flush=True)
+        try:
+            group()
+        except Exception as error:
+            check(f"{group.__name__} ran to its end", False, f"{type(error).__name__}: {error}")
+    passed = sum(results)
+    failed = len(results) - passed
+    print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
 
 

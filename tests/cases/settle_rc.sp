@@ -11,8 +11,10 @@ Cp op 0 {tau/10k}
 Rn vref on 10k
 Cn on 0 {tau/10k}
 .ic v(op)={start} v(on)={start}
+.save v(op) v(on) v(vref)
 .control
 set num_threads=1
+tran 0.05n 400n
+write cmstep.raw v(op) v(on) v(vref)
 .endc
-.include ../../benches/cm_settle.inc
 .end

@@ -23,9 +23,13 @@ Vip brkp op dc 0 ac 1
 Vin brkn on dc 0 ac 1 180
 Iip 0 brkp dc 0 ac 1
 Iin 0 brkn dc 0 ac 1 180
+* a reference for the common-mode error that cmloop's post reads
+Vref vref 0 0
+.save v(brkp) v(brkn) i(vip) i(vin) v(op) v(on) v(vref)
 .control
 set num_threads=1
-set hs = -1
+op
+write op.raw v(op) v(on) v(vref)
 .endc
 .include ../../benches/loop_tian.inc
 .end

@@ -1,0 +1,1 @@
+"""misfold measurements"""

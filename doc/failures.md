@@ -253,3 +253,18 @@ are in the README's table of results.
     agrees with the old bench within 0.6 uV at every code (ff_hot, the old run's transient
     operating point being the largest difference), and the bench takes 31 to 64 s at each
     corner (`signoff sim ... trim`, 2026-12-25).
+
+## Third pass: the model
+
+30. **The model read its trim code wrong.** Symptom: the model's own test (`tests/test_model.py`)
+    found the code one off: all pins low read as code +1, and M0 high as code 0. The code was
+    one sum of six smoothed bits over six continued lines, with the sign in a variable named
+    `sign`; OpenVAF compiled it without a message. Fix: each bit is an analog function
+    `level`, the sum is built one bit a statement, and the sign is taken from `level` as
+    well. The test now reads the trim shift at codes +63 and -63 to 0.1 uV.
+31. **The swing limit's soft clamp set HD3 at ss_hot.** Symptom: `hd3_dbc` was -45.7 dBc at
+    ss_hot with the outputs 0.12 V inside the limit, because a softplus clamp with its knee
+    at the limit still conducted 2 uS there, four times the output conductance that the
+    cubic term already carries. Fix: past each limit the clamp's conductance ramps from zero
+    to the end-of-sweep conductance over the rest of the sweep, and is exactly zero inside.
+    HD3 at ss_hot is then -74.6 dBc (`signoff sim ... model`, 2026-12-25).
