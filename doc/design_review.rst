@@ -148,11 +148,19 @@ them.
    * - DR-22
      - The model's UGB agreement is circular if fitted on ``ol``.
      - serious (model)
-     - Not built yet: the model is not written.
-     - ``model.ugb_err_pct`` once it is built
+     - The model bench takes every parameter from block simulations of the OTA and CMFB
+       schematics with the outputs held (transfer sweep, output and CM sweeps, output
+       admittance, transconductance against frequency, two trim codes), none of them the
+       open-loop curve, and compares the model's crossover with the extracted core's ``ol``
+       run at the same corner: 0.75 to 2.99 %.
+     - ``model.ugb_err_pct`` at every corner; the planted fault
+       ``tests/faults/ota_cascode_width.patch`` (the schematic's cascodes a tenth as wide)
+       must fail it
    * - DR-23
      - A one-pole table cannot catch a slip in the phase-margin extractor.
      - moderate (measurement)
-     - Not built yet as a Python extractor. The ngspice measurement of the margin is tested
-       on a two-pole loop (``tests/cases/tian_two_pole.sp``).
-     - the project's own tests
+     - The extractors' tests include a two-pole table with exactly 45 deg (second pole at the
+       crossover, the crossover between grid points), held to 0.5 deg. Planted in a copy, a
+       sign slip in the margin, a phase read at half the frequency and a nearest-grid-point
+       crossover each failed three to five of the tests.
+     - ``tests/run_tests.py`` (``make tests``)

@@ -92,13 +92,16 @@ temperature change.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/misfold.toml` and
-`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 8546e57,
+`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 308969e,
 2026-12-25 (verdicts SIGNOFF OPEN for the IP, all that failed being on the pending list, and
-SIGNOFF PASS for the drawn core; 12 min 11 s in all, with an empty HOME). The OTA and CMFB are simulated as the drawn
+SIGNOFF PASS for the drawn core; 13 min 37 s in all, with an empty HOME). The datasheet
+(`doc/datasheet.md`) takes its table and plots from the same run. The OTA and CMFB are simulated as the drawn
 core, extracted (capacitance only); the bias block, trim DAC, comparator and network are
 their schematics, which is why signoff prints "on the schematic" beside each row. cmloop
 breaks the CM loop between the OTA's and the CMFB's schematics, with the extracted core's
-wiring capacitance added by hand. The corners are the specification's (tt; ss at 1.08 V,
+wiring capacitance added by hand. The model bench takes the model's parameters from the OTA
+and CMFB schematics (with the same wiring capacitance) and compares the model with the
+extracted core; the logic and flow rows have no analog corner. The corners are the specification's (tt; ss at 1.08 V,
 -40 and 85 C; ff at 1.32 V, -40 and 85 C). Rows with Vref run at 0.55 and 0.60 V, cm_settle
 from both rails, and the offset rows over 30 fixed-seed mismatch samples at tt. gain_swing,
 bias_settle, cal_source_offset and cm_swing are the project's own rows; offset_before_trim,
@@ -124,12 +127,15 @@ noise and hd3 are stretch rows, which gate nothing.
 | bias_settle | <= 1 % | 0.0016 | 0.0016 to 0.0054 (ss_hot) | extracted core | met |
 | cal_source_offset | <= 3 mV | 0.112 to 0.189 (-10 to +10 mV at the source) | 0.112 to 0.339 (ss_cold, -10 mV) | extracted core | met |
 | cm_swing | <= 3 mV | 23.46 (Vref 0.55), 22.93 (0.60) | 11.61 to 43.47 (ss_cold, Vref 0.55) | extracted core | missed, pending |
-| model_ugb | <= 15 % | not measured | | | not built, pending |
-| logic_bench, logic_reset | <= 0 | not measured | | | not built, pending |
-| flow_route, flow_setup_*, flow_hold_* | <= 0, >= 0 ns | not measured | | | not built, pending |
+| model_ugb | <= 15 % | 1.07 | 0.75 to 2.99 (ss_hot) | model against the extracted core | met |
+| logic_bench | <= 0 | 0 of 70 offsets | no corner (RTL) | RTL under d_cosim, model | met |
+| logic_reset | <= 0 | 0 | no corner (RTL) | RTL in Icarus | met |
+| flow_route | <= 0 | 0 | the flow's own run | routed | met |
+| flow_setup_slow, flow_setup_fast | >= 0 ns | | 3.328, 3.971 | routed, OpenSTA, 5 % derate | met |
+| flow_hold_slow, flow_hold_fast | >= 0 ns | | 0.542, 0.197 | routed, OpenSTA, 5 % derate | met |
 | offset_before_trim | <= 12 mV (stretch) | 0.246 to 2.888 over the 30 samples | the samples at tt | extracted core | met (stretch) |
 | noise | <= 20 nV/rtHz (stretch) | 26.57 | 22.18 to 30.34 (ss_hot) | extracted core | missed (stretch) |
-| hd3 | <= -60 dBc (stretch) | not measured | | | not built (stretch) |
+| hd3 | <= -60 dBc (stretch) | -103.7 | -142.99 to -74.64 (ss_hot) | model | met (stretch) |
 
 The same run prints these figures, which no row holds:
 
@@ -142,9 +148,21 @@ The same run prints these figures, which no row holds:
 | CM error at the CM loop's operating point (`cmloop.cm_op_err_mv`) | -1.06 mV | -0.83 to -1.76 mV (ff_hot) |
 | comparator's last decision after CLK falls (`main.cmp_last_ns`) | 1.65 ns | 1.11 to 2.46 ns (ss_hot) |
 
-Rows not met, parts not built and the design targets missed are in `signoff/pending`, each
-with its reason. The crossings of the specification's ranges and the drift of a held code
+The row not met and the stretch row missed are in `signoff/pending`, each with its reason;
+the design targets missed are in the datasheet's section on design margins. The crossings of the specification's ranges and the drift of a held code
 are recorded in `doc/` (`make crossings`, `make drift`, outside CI).
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project; the row named
+must then fail, and in the run above each did.
+
+| patch | slip | caught by |
+|---|---|---|
+| `fbnet_missing_unit.patch` | one Rf unit left out of the network's N side | main_tt |
+| `ota_cascode_width.patch` | the OTA schematic's NMOS cascodes 3 um wide instead of 30 um, the core not redrawn (the model's parameters move) | model_ugb |
+| `layout_dummy_side.patch` | the core's end dummies drawn on the wrong strips | LVS of the drawn core |
+| `cal_bit_polarity.patch` | the SAR drops a bit on CMP alone, not on CMP differing from SGN | logic_bench |
 
 ## Tools this project needs
 
@@ -155,13 +173,20 @@ are recorded in `doc/` (`make crossings`, `make drift`, outside CI).
   means that all that failed is on the pending list `signoff/pending`, which CI prints.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator and g++, the IHP SG13G2
   PDK under `PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or installed from PyPI by
-  `.ci/run`), python3, make.
+  `.ci/run`), python3 with numpy and scipy (installed from PyPI by `.ci/run` when missing),
+  make.
+- OpenVAF, which compiles the Verilog-A model, and Icarus Verilog (`iverilog`, `vvp`), which runs
+  the logic's reset test.
+- The OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys and its
+  built-in slang front end, OpenROAD and OpenSTA (`sta`).
+- matplotlib, only for `doc/plots.py`, which draws the datasheet's plots and is not run in CI.
 
 ## Commands
 
-    make              # the calibration logic's Verilator object and the core's GDS
+    make              # the calibration logic's Verilator object, the core's GDS and the model's OSDI
     make main         # one whole-IP transient at tt, no mismatch samples
     make check        # the project's own tests, the rule script, then `signoff run` on each configuration
+    make tests        # the measurement, model and layout-rule tests alone
     make rules        # LU.b and wide-metal spacing on the drawn core
     make crossings    # outside CI: each bench at the crossings of the specification's ranges
     make drift        # outside CI: a code found at 27 C, held at -40 and 85 C
@@ -170,11 +195,15 @@ are recorded in `doc/` (`make crossings`, `make drift`, outside CI).
 
 ## Files
 
-`spice/` blocks, `benches/` ngspice decks and the fragments they share, `rtl/` SystemVerilog,
-`layout/` the core's drawing script and the rule script, `signoff/` configurations, locked
-limits' copies and `pending`, `crossings/` the crossings and drift configuration and scripts,
-`tests/` the project's own tests (`tests/cases/` their inputs, `tests/faults/` planted-bug
-patches), `doc/` the review table, design failures, crossings and drift records, layout plot.
+`spice/` blocks, `benches/` ngspice decks, the fragments they share and the three command
+benches (`model.py`, `logic.py` with their decks), `measure/` the Python scripts that read each
+deck's raw file and print its figures (each bench's `post`), `model/` the Verilog-A model,
+`rtl/` SystemVerilog, `flow/` the OpenROAD flow's configuration and its script, `layout/` the
+core's drawing script and the rule script, `signoff/` configurations, locked limits' copies and
+`pending`, `crossings/` the crossings and drift configuration and scripts, `tests/` the
+project's own tests (`tests/cases/` their inputs, `tests/faults/` planted-bug patches), `doc/`
+the datasheet and its plots (drawn by `doc/plots.py`), the review table, design failures,
+crossings and drift records.
 
 ## Notes
 
