@@ -1,7 +1,4 @@
 misfold model: block simulations that give the model's parameters
-* The model bench adds the corner's models and the blocks' netlists. The OTA and CMFB are
-* their schematics with the drawn core's wiring added, so the model's match with the
-* extracted core's open loop also holds the schematic and the layout together.
 
 * supply, reference current and Vref
 Vsup vdd_s 0 {vdd}
@@ -12,6 +9,9 @@ Vvref vref_s 0 {vref}
 Rvref vref_s vref 1k
 
 * OTA, CMFB and bias as in misfold_core
+* The model bench adds the corner's models and the blocks' netlists. The OTA and CMFB are
+* their schematics with the drawn core's wiring added, so the model's match with the
+* extracted core's open loop also holds the schematic and the layout together.
 Xbias vdd 0 iref vbp vbpc vbnc vbn vbx vbt vbs vbd misfold_bias
 Xota vdd 0 vp vn op on xp xn tp tn vbp vbpc vbn vbx misfold_ota
 Xcmfb vdd 0 op on vref tp tn vbt vbs vbp vbpc vbn misfold_cmfb

@@ -1,8 +1,8 @@
 * OTA configuration around the core
-* The deck sets vdd, vref and ac_dm (the AC magnitude of vd), and places the core between
-* vp, vn, op, on and vref with its trim code at code0.
 
 * supply, 0.5 Ohm of package and rail
+* The deck sets vdd, vref and ac_dm (the AC magnitude of vd), and places the core between
+* vp, vn, op, on and vref with its trim code at code0.
 Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5
 * Vref from a 1 kOhm buffer
