@@ -88,6 +88,7 @@ temperature change.
 | misfold_fbnet | spice/misfold_fbnet.spice | rhigh units, Rin 1 and Rf 4 in series; Cf in cap_cmim |
 | misfold_amp | spice/misfold_amp.spice | the whole analog IP |
 | misfold_cal | rtl/misfold_cal.sv | the SAR calibration; rtl/misfold_cal_cosim.sv wraps it for d_cosim |
+| misfold_ota_model | model/misfold_ota.va | Verilog-A model of the core and its trim input, fitted at each corner by the model bench |
 
 ## Results
 

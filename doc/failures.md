@@ -258,13 +258,23 @@ are in the README's table of results.
 
 30. **The model read its trim code wrong.** Symptom: the model's own test (`tests/test_model.py`)
     found the code one off: all pins low read as code +1, and M0 high as code 0. The code was
-    one sum of six smoothed bits over six continued lines, with the sign in a variable named
-    `sign`; OpenVAF compiled it without a message. Fix: each bit is an analog function
-    `level`, the sum is built one bit a statement, and the sign is taken from `level` as
-    well. The test now reads the trim shift at codes +63 and -63 to 0.1 uV.
+    a sum of smoothed bits of the form 2 * (0.5 + 0.5 * tanh(x)), and OpenVAF compiles that
+    expression to tanh(x) without a message: a module with only that expression reads -1 and
+    0 for x = -100 and 0, where 0 and 1 are right. Fix: each bit is an analog function
+    `level`, the sum is built one bit a statement, and the sign is taken from `level` as well.
+    The test reads the trim shift at codes +63 and -63 to 0.1 uV, and the logic bench's 70
+    offsets exercise every bit.
 31. **The swing limit's soft clamp set HD3 at ss_hot.** Symptom: `hd3_dbc` was -45.7 dBc at
     ss_hot with the outputs 0.12 V inside the limit, because a softplus clamp with its knee
     at the limit still conducted 2 uS there, four times the output conductance that the
     cubic term already carries. Fix: past each limit the clamp's conductance ramps from zero
     to the end-of-sweep conductance over the rest of the sweep, and is exactly zero inside.
     HD3 at ss_hot is then -74.6 dBc (`signoff sim ... model`, 2026-12-25).
+
+## Fourth pass: the logic's flow
+
+32. **Hold repair filled the SAR with delay cells.** Symptom: the first SDC gave the clock 0.5 ns
+    of uncertainty for hold as well as setup, and the flow inserted 55 delay cells. Fix: 0.5 ns
+    for setup and 0.05 ns for hold, with the flow's hold margin of 0.2 ns; 10 hold buffers
+    remain, and sign-off's hold slack is 0.542 ns slow and 0.197 ns fast with the 5 % derate
+    (`.ci/run` on a clean clone of 308969e, 2026-12-25).
