@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
@@ -15,8 +17,12 @@ INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(Error|.*simulation\(s\) aborted)", re.I | re.M)
 
 # the model's parameters, in the order of the .model line
-PARAMETERS = ("gm", "vlin", "fp2", "ro", "vk", "cout", "gmcm", "islew", "tstep", "vlo", "vhead",
+PARAMETERS = ("cin", "gm", "vlin", "fp2", "ro", "vk", "cout", "gmcm", "islew", "tstep", "vlo", "vhead",
               "gclamp", "vramp")
+
+
+# the block deck's source resistance in each input
+SOURCE_OHMS = 1e3
 
 
 class SimulationFailed(extract.MeasureError):
@@ -106,10 +112,18 @@ def block_parameters(figures, folder, vdd, vref):
     p["cout"] = modelfit.capacitance(f, ac["i(vhp)"] - ac["i(vhn)"], 1e6)
     cload = modelfit.capacitance(f, -(ac["i(vlp)"] - ac["i(vln)"]), 1e6)
 
-    # second pole: the transconductance's fall at the crossover into both capacitances
+    # input capacitance and the second pole at the crossover
+    # The input's admittance rings with the boosters near the crossover, so a capacitance
+    # cannot follow it there: cin is its value at 1 MHz, and fp2 gives the model, driven like
+    # the block from 1 kOhm a side, the block's fall from the source at the crossover.
     ac = rawfile.read_plot(path("model_gm_ac.raw"), "AC")
-    fu, p["fp2"] = modelfit.crossover_pole(ac.scale.real, -(ac["i(vhp)"] - ac["i(vhn)"]),
-                                           p["cout"] + cload)
+    f = ac.scale.real
+    vsource = ac["v(vp_s)"] - ac["v(vn_s)"]
+    vin = ac["v(vp)"] - ac["v(vn)"]
+    p["cin"] = modelfit.capacitance(f, (vsource - vin) / SOURCE_OHMS / vin, 1e6)
+    gsource = -(ac["i(vhp)"] - ac["i(vhn)"]) / vsource
+    fu = modelfit.crossover(f, gsource, p["cout"] + cload)
+    p["fp2"] = modelfit.pole_at(f, gsource * (1 + 2j * np.pi * f * SOURCE_OHMS * p["cin"]), fu)
 
     # trim step from codes +63 and -63
     pos = rawfile.read_plot(path("model_trim_pos.raw"), "Operating Point")
@@ -117,7 +131,7 @@ def block_parameters(figures, folder, vdd, vref):
     p["tstep"] = modelfit.trim_step(-(pos["i(vhp)"][0] - pos["i(vhn)"][0]),
                                     -(neg["i(vhp)"][0] - neg["i(vhn)"][0]), p["gm"])
 
-    for name, value, scale in (("gm_ms", p["gm"], 1e3), ("vlin_mv", p["vlin"], 1e3),
+    for name, value, scale in (("cin_ff", p["cin"], 1e15), ("gm_ms", p["gm"], 1e3), ("vlin_mv", p["vlin"], 1e3),
                                ("vos_uv", vos, 1e6), ("ro_mohm", p["ro"], 1e-6),
                                ("vk_v", p["vk"], 1), ("cout_ff", p["cout"], 1e15),
                                ("cload_ff", cload, 1e15), ("fu_blocks_mhz", fu, 1e-6),

@@ -76,10 +76,10 @@ write model_ro.raw v(od) v(op) v(on) i(vhp) i(vhn)
 dc voc -0.4 0.4 0.005
 write model_cm.raw v(oc) i(vhp) i(vhn)
 
-* transconductance against frequency, outputs shorted for AC
+* transconductance and input admittance against frequency, outputs shorted for AC
 alter @vid[acmag] = 1
 ac dec 40 1k 10g
-write model_gm_ac.raw i(vhp) i(vhn)
+write model_gm_ac.raw i(vhp) i(vhn) v(vp) v(vn) v(vp_s) v(vn_s)
 
 * output admittance, inputs held
 alter @vid[acmag] = 0

@@ -102,14 +102,9 @@ def capacitance(f, y, f0):
     return float(np.interp(np.log10(f0), np.log10(f), c))
 
 
-def crossover_pole(f, g, ctotal):
-    """The crossover of a transconductance into a capacitance, and the pole that gives it.
-
-    f: frequency (Hz); g: the transconductance with the outputs shorted (S, complex); ctotal:
-    the capacitance on each output (F). The crossover fu is where |g(f)| = 2 pi f ctotal. The
-    pole fp2 gives a one-pole transconductance |g(0)|/sqrt(1 + (f/fp2)^2) the same magnitude
-    at fu. Returns (fu, fp2) in Hz; fp2 is 100 fu when |g| has not fallen at fu.
-    """
+def crossover(f, g, ctotal):
+    """The frequency (Hz) where a transconductance g (S, complex, on frequencies f in Hz)
+    driving a capacitance ctotal (F) falls through unity gain: |g(f)| = 2 pi f ctotal."""
     f = np.real(np.asarray(f, dtype=float))
     g = np.abs(np.asarray(g, dtype=complex))
     if ctotal <= 0:
@@ -117,11 +112,20 @@ def crossover_pole(f, g, ctotal):
     ratio = np.log10(g / (2 * np.pi * f * ctotal))
     if not ratio[0] > 0 > ratio[-1]:
         raise MeasureError("|g| does not cross 2 pi f C within the table")
-    fu = float(10 ** crossing(np.log10(f), ratio, 0.0, direction=-1))
+    return float(10 ** crossing(np.log10(f), ratio, 0.0, direction=-1))
+
+
+def pole_at(f, g, fu):
+    """The pole (Hz) that gives a one-pole |g(0)|/sqrt(1 + (f/fp)^2) the magnitude of g at fu.
+
+    Returns 100 fu when |g| has not fallen at fu.
+    """
+    f = np.real(np.asarray(f, dtype=float))
+    g = np.abs(np.asarray(g, dtype=complex))
     drop = g[0] / np.interp(np.log10(fu), np.log10(f), g)
     if drop <= 1.0001:
-        return fu, 100 * fu
-    return fu, float(fu / np.sqrt(drop ** 2 - 1))
+        return 100 * fu
+    return float(fu / np.sqrt(drop ** 2 - 1))
 
 
 def trim_step(idiff_pos, idiff_neg, gm, code=63):

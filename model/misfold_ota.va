@@ -9,27 +9,30 @@ module misfold_ota_model(vdd, vss, vp, vn, op, on, vref, sgn, m5, m4, m3, m2, m1
     electrical vdd, vss, vp, vn, op, on, vref, sgn, m5, m4, m3, m2, m1, m0;
     electrical x;
 
+    // input capacitance of each input, in differential mode
+    parameter real cin = 5.25e-13 from [0:inf);
+
     // differential path: Iop - Ion = gm*vlin*tanh(vin/vlin), one pole at fp2
-    parameter real gm = 0.964e-3 from (0:inf);
+    parameter real gm = 0.000964 from (0:inf);
     parameter real vlin = 0.0913 from (0:inf);
-    parameter real fp2 = 91.7e6 from (0:inf);
+    parameter real fp2 = 1e+08 from (0:inf);
 
     // each output: ro to Vref, a cubic term that halves the incremental ro at vk, cout
-    parameter real ro = 2.58e6 from (0:inf);
+    parameter real ro = 2.58e+06 from (0:inf);
     parameter real vk = 0.744 from (0:inf);
-    parameter real cout = 199e-15 from [0:inf);
+    parameter real cout = 1.99e-13 from [0:inf);
 
     // common-mode loop, per output, and its correction current limit
-    parameter real gmcm = 0.398e-3 from (0:inf);
-    parameter real islew = 51.7e-6 from (0:inf);
+    parameter real gmcm = 0.000398 from (0:inf);
+    parameter real islew = 5.17e-05 from (0:inf);
 
     // trim: input-referred step per code; positive codes raise V(op) - V(on)
-    parameter real tstep = 0.213e-3 from [0:inf);
+    parameter real tstep = 0.000213 from [0:inf);
 
     // output swing limits: past each, a conductance that rises to gclamp over vramp
     parameter real vlo = 0.255 from [0:inf);
     parameter real vhead = 0.355 from [0:inf);
-    parameter real gclamp = 0.608e-3 from (0:inf);
+    parameter real gclamp = 0.000608 from (0:inf);
     parameter real vramp = 0.255 from (0:inf);
 
     // input offset of this instance
@@ -94,6 +97,10 @@ module misfold_ota_model(vdd, vss, vp, vn, op, on, vref, sgn, m5, m4, m3, m2, m1
         vtop = V(vdd, vss) - vhead;
         I(op, vss) <+ gclamp * (ramp(V(op, vss) - vtop, vramp) - ramp(vlo - V(op, vss), vramp));
         I(on, vss) <+ gclamp * (ramp(V(on, vss) - vtop, vramp) - ramp(vlo - V(on, vss), vramp));
+
+        // inputs
+        I(vp, vss) <+ cin * ddt(V(vp, vss));
+        I(vn, vss) <+ cin * ddt(V(vn, vss));
 
         // leaks that keep undriven pins defined
         I(vp, vss) <+ 1e-12 * V(vp, vss);

@@ -74,7 +74,9 @@ def test_capacitance():
 def test_crossover_pole():
     f = np.logspace(3, 10, 281)
     gm, pole, ctotal = 1e-3, 150e6, 1.2e-12
-    fu, fp2 = modelfit.crossover_pole(f, gm / (1 + 1j * f / pole), ctotal)
+    g = gm / (1 + 1j * f / pole)
+    fu = modelfit.crossover(f, g, ctotal)
+    fp2 = modelfit.pole_at(f, g, fu)
     # |g| = 2 pi f C with a one-pole g: f^2 (1 + f^2/p^2) = (gm / (2 pi C))^2
     a = (gm / (2 * np.pi * ctotal)) ** 2
     want = np.sqrt((-1 + np.sqrt(1 + 4 * a / pole ** 2)) * pole ** 2 / 2)

@@ -48,7 +48,8 @@ are in the README's table of results.
     34 / 45 ns at tt (`signoff sim ... cmstep`). Doubling the VBP leg helped much less
     (87 / 125 ns) and was dropped.
 10. **Noise stretch row worse, 22.9 -> 26.5 nV/rtHz at tt.** Cause: the shorter sinks'
-    flicker noise, the price of failure 9's fix. Open (stretch row, gates nothing).
+    flicker noise, the price of failure 9's fix. Open (stretch row, gates nothing); three
+    attempts in item 33.
 11. **The whole IP did not start at ss_cold.** Symptom: `main` at ss_cold (first whole run of
     `signoff run`): gain -0.48, the SAR at code +63, 21 uA of supply; VBP 0.92 V and VBN 0.10 V
     with VDD at 1.08 V: every bias but VBT and VBD dead. Cause: a hidden self-biased loop:
@@ -278,3 +279,59 @@ are in the README's table of results.
     for setup and 0.05 ns for hold, with the flow's hold margin of 0.2 ns; 10 hold buffers
     remain, and sign-off's hold slack is 0.542 ns slow and 0.197 ns fast with the 5 % derate
     (`.ci/run` on a clean clone of 308969e, 2026-12-25).
+
+## Fifth pass: noise
+
+33. **Noise stretch row missed, 22.2 to 30.3 nV/rtHz, worst at ss_hot.** Per-device shares
+    of the output noise at 100 kHz (`.noise` with a summary point on the schematic, ss_hot):
+    folding sinks 36.5 %, input pair 28.1 %, top sources 26.1 %, CMFB splitter 6.2 %, the
+    boosters and the rest 3.1 %; tt is within 2 points of this. Flicker is 76 to 89 % of
+    each of the first three, so at a fixed Vdsat the fix is gate area (the sinks' and top
+    sources' flicker current goes as I/L^2) or more gm_in. Attempts (`signoff sim ...` on
+    each bench, extracted core, 2026-12-25):
+    1. Sinks 42u/2u, top sources 144u/2u, pair 240u/1.2u, splitter 24u/4u, with every
+       replica and dummy copied (four times the area each): 19.97 nV/rtHz at ss_hot, but
+       cm_settle 334 ns (ss_hot, from VDD) and dm_stability 42.2 deg (ff_hot). The bias
+       lines VBP and VBN recover from the start's kick with a time constant of about 85 ns
+       against 22 to 25 ns before, because four times the gate area hangs on the same
+       replica gm; keeping them would need about four times the replica and VBP-leg
+       currents, some 47 uA more than the 450 uA limit allows.
+    2. More gm_in, with sinks, top sources and splitter left as they were: pair 480u/0.6u
+       (48 fingers; a 40 um finger has a Vth 0.16 V higher in the model), tail 120 uA from
+       a wider tail finger, top sources narrowed to 67.5 uA (branch 17.5 uA), the DAC unit
+       1.6 times larger through XMN5 so the trim range holds, and Cf 6.5 -> 10 um square
+       for the wider pair's gate capacitance. 18.12 nV/rtHz at ss_hot, every row met but
+       cm_settle, 106.6 ns at ss_cold from 0 V; the supply was 449.8 uA at tt. After the
+       start the CM overshoots by 41 mV (14 mV before), more the wider the pair, and XP and
+       VBX ring after it (scratch schematic runs at ss_cold).
+    3. Attempt 2 with the tail at 115 uA, XMBAP/XMBAN (and the bias copy XMRBA) 4u/2u and a
+       2u/2u NMOS gate on GP and GN to damp the ring: noise 12.81 to 18.38 nV/rtHz (worst
+       ss_hot), cm_settle 96.0 ns (ss_cold from 0 V), dc_gain 68.07 dB and ugb 72.0 MHz
+       (ss_hot, Vref 0.60), dm_stability 68.6 deg (ff_hot), cm_stability 74.3 deg (ff_cold),
+       cm_static 2.16 mV and gain_swing 3.953 (ff_hot and ss_hot, Vref 0.60), trim step
+       0.314 mV (ff_hot) and range 12.12 mV (ss_cold), main at tt gain 3.974, supply 443.8 uA
+       and DONE at 3.77 us. Not adopted: the 50 mV step now settles to 0.1 % in 545 ns at tt
+       instead of 197 ns (`signoff sim ... main --corner tt --samples 0`, 2026-12-25). The
+       wide pair's input capacitance, about 1.6 pF a side, no longer matches Cf across Rf, so
+       the network leaves a slow pole-zero doublet (item 27), and the calibration's decisions,
+       about 150 ns after each code change, then read an output that has not settled: with
+       an input capacitance of 2.4 pF a side in the model (its admittance's magnitude at the
+       crossover) the logic bench gave 32 wrong codes of 70 at this design's values.
+       Matching Cf to the pair (about 0.4 pF) would take the DM loop's margin at ff_hot, which
+       set Cf at 150 fF here. The margins left were thin as well: cm_settle 4 ns, the trim
+       range 1 %, and at ff_hot XP sat 18 mV under the sinks' Vdsat.
+    The row therefore stays missed: more gate area on the current sources costs the bias
+    lines' recovery (attempt 1), and more gm_in costs the network's settling and the loop's
+    margin (attempts 2 and 3).
+34. **The model had no input capacitance.** Symptom: with attempt 3 of item 33 the logic
+    bench around the model gave 24 wrong codes of 70. Cause, from the network's values: with
+    no capacitance at the model's inputs, Cf feeds the whole output back above a few MHz, and
+    the loop crosses above the model's second pole. Fix: the model takes cin from the block's
+    input admittance at 1 MHz (525 fF a side at tt). The input admittance rings with the
+    boosters near the crossover (with attempt 3's pair its conductance is negative at 30 to
+    50 MHz), so fp2 is now the pole that gives the model, driven from 1 kOhm a side like the
+    block, the block's fall from the source at the crossover; taken from the pins instead,
+    the model's crossover was 10 to 17 % off with attempt 3's pair. On this design the model
+    then agrees within 0.76 to 2.99 %, and the logic bench gives no wrong code of 70; with
+    740 fF (the admittance's magnitude at the crossover) it gave 6, so the calibration's
+    settling margin is modest (`signoff sim ... model` and `... logic`, 2026-12-25).
