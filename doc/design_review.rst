@@ -149,10 +149,10 @@ them.
      - The model's UGB agreement is circular if fitted on ``ol``.
      - serious (model)
      - The model bench takes every parameter from block simulations of the OTA and CMFB
-       schematics with the outputs held (transfer sweep, output and CM sweeps, output
-       admittance, transconductance against frequency, two trim codes), none of them the
+       schematics with the outputs held (transfer sweep, output and CM sweeps, output and
+       input admittances, transconductance against frequency, two trim codes), none of them the
        open-loop curve, and compares the model's crossover with the extracted core's ``ol``
-       run at the same corner: 0.75 to 2.99 %.
+       run at the same corner: 0.76 to 2.99 %.
      - ``model.ugb_err_pct`` at every corner; the planted fault
        ``tests/faults/ota_cascode_width.patch`` (the schematic's cascodes a tenth as wide)
        must fail it

@@ -93,9 +93,9 @@ temperature change.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/misfold.toml` and
-`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 308969e,
+`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 7a161e5,
 2026-12-25 (verdicts SIGNOFF OPEN for the IP, all that failed being on the pending list, and
-SIGNOFF PASS for the drawn core; 13 min 37 s in all, with an empty HOME). The datasheet
+SIGNOFF PASS for the drawn core; 12 min 27 s in all, with an empty HOME). The datasheet
 (`doc/datasheet.md`) takes its table and plots from the same run. The OTA and CMFB are simulated as the drawn
 core, extracted (capacitance only); the bias block, trim DAC, comparator and network are
 their schematics, which is why signoff prints "on the schematic" beside each row. cmloop
@@ -128,7 +128,7 @@ noise and hd3 are stretch rows, which gate nothing.
 | bias_settle | <= 1 % | 0.0016 | 0.0016 to 0.0054 (ss_hot) | extracted core | met |
 | cal_source_offset | <= 3 mV | 0.112 to 0.189 (-10 to +10 mV at the source) | 0.112 to 0.339 (ss_cold, -10 mV) | extracted core | met |
 | cm_swing | <= 3 mV | 23.46 (Vref 0.55), 22.93 (0.60) | 11.61 to 43.47 (ss_cold, Vref 0.55) | extracted core | missed, pending |
-| model_ugb | <= 15 % | 1.07 | 0.75 to 2.99 (ss_hot) | model against the extracted core | met |
+| model_ugb | <= 15 % | 1.07 | 0.76 to 2.99 (ss_hot) | model against the extracted core | met |
 | logic_bench | <= 0 | 0 of 70 offsets | no corner (RTL) | RTL under d_cosim, model | met |
 | logic_reset | <= 0 | 0 | no corner (RTL) | RTL in Icarus | met |
 | flow_route | <= 0 | 0 | the flow's own run | routed | met |

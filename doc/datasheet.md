@@ -75,8 +75,8 @@ misfold_cal, the calibration logic (`rtl/misfold_cal.sv`, 82 cells of sg13g2_std
 ## Electrical characteristics
 
 Every figure below comes from one run: `signoff run signoff/misfold.toml` and
-`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 308969e,
-2026-12-25 (13 min 37 s, an empty HOME). The corners are tt (1.20 V, 27 C), ss at 1.08 V and
+`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 7a161e5,
+2026-12-25 (12 min 27 s, an empty HOME). The corners are tt (1.20 V, 27 C), ss at 1.08 V and
 ff at 1.32 V, each at -40 and 85 C, with the kit's worst-case passives at ss and best-case at
 ff. "Extracted" means the drawn core extracted (capacitance only) with the bias block, trim DAC,
 comparator and network as schematics; "schematic" means the OTA and CMFB schematics; "model"
@@ -167,15 +167,16 @@ with `pre_osdi` before the netlist is read. Its ports are
 `vdd vss vp vn op on vref sgn m5 m4 m3 m2 m1 m0`, and the instance parameter `vos` sets its input
 offset:
 
-    .model misfold_ota misfold_ota_model gm=0.964e-3 vlin=0.0913 fp2=91.7e6 ro=2.58e6 vk=0.744
-    + cout=199e-15 gmcm=0.398e-3 islew=51.7e-6 tstep=0.213e-3 vlo=0.255 vhead=0.355
-    + gclamp=0.608e-3 vramp=0.255
+    .model misfold_ota misfold_ota_model cin=525e-15 gm=0.964e-3 vlin=0.0913 fp2=100e6
+    + ro=2.58e6 vk=0.744 cout=199e-15 gmcm=0.398e-3 islew=51.7e-6 tstep=0.213e-3 vlo=0.255
+    + vhead=0.355 gclamp=0.608e-3 vramp=0.255
     Nota vdd 0 vp vn op on vref sgn m5 m4 m3 m2 m1 m0 misfold_ota vos=1m
 
 | parameter | meaning | tt value |
 |---|---|---|
+| cin | input capacitance of each input | 525 fF |
 | gm, vlin | differential transconductance (Iop - Ion)/vid and its linear range | 0.964 mS, 91.3 mV |
-| fp2 | one pole on the transconductance | 91.7 MHz |
+| fp2 | one pole on the transconductance | 100 MHz |
 | ro, vk | output resistance per side, and the distance from Vref where it halves | 2.58 MOhm, 0.744 V |
 | cout | the core's own output capacitance per side (your load comes on top) | 199 fF |
 | gmcm, islew | CM transconductance per output and its current limit | 0.398 mS, 51.7 uA |
@@ -185,17 +186,19 @@ offset:
 The model bench (`benches/model.py`) takes these values at each corner from block simulations
 of the OTA and CMFB schematics, with the outputs held: a DC sweep of the input for gm and vlin,
 a sweep of the held outputs for ro, vk and the range, a held CM sweep for gmcm and islew, an
-output admittance for cout, the transconductance against frequency for fp2 (the pole that
-gives the same fall at the crossover into cout plus the next stage), and the output current at
-codes +63 and -63 for tstep. None of them comes from the open-loop curve that it is compared
-with. Its file `model_params.inc` in each corner's run folder is the `.model` line for that
-corner. The model's crossover agrees with the extracted core's within 3 % at every corner, and
-its DC gain within 0.3 dB.
+output admittance for cout, the input admittance at 1 MHz for cin, the transconductance against
+frequency for fp2, and the output current at codes +63 and -63 for tstep. fp2 is the pole that
+gives the model, driven from 1 kOhm a side, the block's fall at the crossover into cout plus
+the next stage. None of them comes from the open-loop curve that it is compared with. Its file
+`model_params.inc` in each corner's run folder is the `.model` line for that corner. The
+model's crossover agrees with the extracted core's within 3 % at every corner, and its DC gain
+within 0.3 dB.
 
 The model holds the output common mode at Vref over the whole swing, so it does not show the
-CM error at full swing of the table above, and its fp2 does not reproduce the peak of the
-booster loop near 50 MHz (the open-loop phase margin of the transistors is lower than the
-model's). Use the transistor netlists for stability and CM questions.
+CM error at full swing of the table above. Its cin and fp2 do not reproduce the booster loop's
+ring near 50 MHz, which shows in the transistors' input admittance and transconductance, and
+the transistors' open-loop phase margin is lower than the model's. Use the transistor netlists
+for stability and CM questions.
 
 ## Design margins
 
