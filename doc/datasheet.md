@@ -99,20 +99,20 @@ means the Verilog-A model; "RTL" and "routed" are the logic's.
 | DM loop phase margin | >= 60 deg | 74.6 deg | 65.6 deg | ff_hot | extracted |
 | CM loop phase margin | >= 45 deg | 76.4 deg | 74.8 deg | ff_hot | schematic |
 | CM error at +-150 mV per output | <= 3 mV | 23.5 mV | 43.5 mV | ss_cold, Vref 0.55 | extracted, **not met** |
-| input noise at 100 kHz (stretch) | <= 20 nV/rtHz | 26.6 nV/rtHz | 30.3 nV/rtHz | ss_hot | extracted, missed |
+| input noise at 100 kHz (stretch) | <= 20 nV/rtHz | 26.6 nV/rtHz | 30.3 nV/rtHz | ss_hot | extracted, missed (design failures, item 33) |
 | HD3 at 0.6 Vpp differential, 10 kHz (stretch) | <= -60 dBc | -103.7 dBc | -74.6 dBc | ss_hot | model |
 | model's UGB error against the extracted core | <= 15 % | 1.07 % | 2.99 % | ss_hot | model |
 | residual offset after calibration against a source offset of +-5 and +-10 mV | <= 3 mV | 0.189 mV | 0.339 mV | ss_cold, -10 mV | extracted |
 | biases at the first decision, from their final values | <= 1 % | 0.0016 % | 0.0054 % | ss_hot | extracted |
-| calibration bench failures (70 offsets) | 0 | 0 | | RTL | RTL with the model |
-| outputs unknown after reset | 0 | 0 | | RTL | RTL, Icarus |
-| route violations | 0 | 0 | | | routed |
-| setup slack, slow / fast, 5 % derate | >= 0 ns | | 3.328 / 3.971 ns | | routed |
-| hold slack, slow / fast, 5 % derate | >= 0 ns | | 0.542 / 0.197 ns | | routed |
+| calibration bench failures (70 offsets) | 0 | 0 | 0 | no corner | RTL with the model |
+| outputs unknown after reset | 0 | 0 | 0 | no corner | RTL, Icarus |
+| route violations | 0 | 0 | 0 | the flow's run | routed |
+| setup slack, slow / fast, 5 % derate | >= 0 ns | | 3.328 / 3.971 ns | slow / fast Liberty | routed |
+| hold slack, slow / fast, 5 % derate | >= 0 ns | | 0.542 / 0.197 ns | slow / fast Liberty | routed |
 
 The drawn core alone gives 61.71 to 70.73 dB of DC gain (`signoff/misfold_core.toml`, zero DRC
 errors and an LVS match). The same run prints these figures, which no row holds: the step
-settles to 0.1 % in 197 ns at tt (305 ns at ss_cold), the DM loop crosses at 9.9 to 12.2 MHz
+settles to 0.1 % in 197 ns at tt (305 ns at ss_cold), the DM loop crosses at 9.95 to 12.2 MHz
 with a loop gain of 77 to 144, and the CM loop crosses at 32 to 56 MHz.
 
 ## Typical performance
@@ -135,8 +135,8 @@ run's `build/signoff/misfold` folder).
 Hold both inputs at the source common mode, raise `en` once VDD and IREF are up, and keep it
 high. The logic waits 24 clocks for the biases, takes the sign at code 0 and then the six
 magnitude bits, MSB first, two clocks each. `done` rises 38 clocks (3.8 us at 10 MHz) after
-`en`, and the code is held for as long as `en` stays high. The comparator is disabled after
-`done`, so it draws no current.
+`en`, and the code is held for as long as `en` stays high. After `done` the logic holds CMPEN
+low, so the comparator no longer switches.
 
 The search keeps each bit while the comparator still agrees with the sign, so it ends on the
 largest correction that leaves the residual on the offset's own side. The residual is therefore
