@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import extract, modelfit, rawfile, report  # noqa: E402
+from measure.ol import read_open_loop  # noqa: E402
 
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(Error|.*simulation\(s\) aborted)", re.I | re.M)
@@ -150,9 +151,7 @@ def block_parameters(figures, folder, vdd, vref):
 
 def open_loop(folder, raw):
     """Gain at 10 Hz (dB) and unity-gain frequency (Hz) of an open-loop AC run."""
-    ac = rawfile.read_plot(os.path.join(folder, raw), "AC")
-    f = ac.scale.real
-    adm = ac["v(op)"] - ac["v(on)"]
+    f, adm = read_open_loop(os.path.join(folder, raw))
     return extract.gain_db_at(f, adm, 10.0), extract.unity_gain_frequency(f, adm)
 
 

@@ -32,6 +32,15 @@ def run_dir(spec, bench, point):
     return folder
 
 
+def label(axis, title, xlabel, ylabel, legend=8, columns=1):
+    """Title, axis labels, legend and grid of one plot."""
+    axis.set_title(title)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=legend, ncol=columns)
+    axis.grid(True, lw=0.3)
+
+
 def save(fig, name):
     path = os.path.join(ROOT, "doc", name)
     fig.tight_layout()
@@ -71,11 +80,8 @@ def cm_settling(spec):
     axis.axhspan(-1, 1, color="grey", alpha=0.3)
     axis.set_ylim(-20, 20)
     axis.set_xlim(0, 150)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("CM error (mV)")
-    axis.set_title("Output common mode from either rail, Vref 0.55 V (band: 1 mV)")
-    axis.legend(fontsize=7, ncol=2)
-    axis.grid(True, lw=0.3)
+    label(axis, "Output common mode from either rail, Vref 0.55 V (band: 1 mV)", "time (ns)",
+          "CM error (mV)", legend=7, columns=2)
     save(fig, "cm_settling.png")
 
 
@@ -113,11 +119,7 @@ def trim_curve(spec):
         whole = np.abs(code - np.round(code)) < 1e-9
         axis.plot(np.round(code[whole]), 1000 * (plot["v(outp)"] - plot["v(outn)"])[whole].real / 4,
                   label=corner)
-    axis.set_xlabel("signed trim code")
-    axis.set_ylabel("offset at the pins (mV)")
-    axis.set_title("Trim DAC, referred to the pins")
-    axis.legend(fontsize=8)
-    axis.grid(True, lw=0.3)
+    label(axis, "Trim DAC, referred to the pins", "signed trim code", "offset at the pins (mV)")
     save(fig, "trim_curve.png")
 
 
@@ -137,11 +139,8 @@ def offsets(spec):
     axis.plot(index, before, "o", label="before calibration (code 0)")
     axis.plot(index, after, "s", label="after calibration")
     axis.axhspan(-3, 3, color="grey", alpha=0.2)
-    axis.set_xlabel("mismatch sample")
-    axis.set_ylabel("offset at the pins (mV)")
-    axis.set_title("Offset over 30 mismatch samples, tt (band: 3 mV)")
-    axis.legend(fontsize=8)
-    axis.grid(True, lw=0.3)
+    label(axis, "Offset over 30 mismatch samples, tt (band: 3 mV)", "mismatch sample",
+          "offset at the pins (mV)")
     save(fig, "offsets.png")
 
 

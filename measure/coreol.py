@@ -1,18 +1,13 @@
 """coreol post: open-loop gain of the drawn core"""
-import os
 import sys
 
-from measure import extract, rawfile, report
-from measure.ol import operating_point
+from measure import extract, report
+from measure.ol import read_bench
 
 
 def measure(figures, folder):
-    path = os.path.join(folder, "coreol.raw")
-    op = rawfile.read_plot(path, "Operating Point")
-    ac = rawfile.read_plot(path, "AC Analysis")
-    figures.say(f"read {path}: operating point and {ac.points} AC points")
-    operating_point(figures, op, "coreol")
-    figures.put("gain_db", extract.gain_db_at(ac.scale.real, ac["v(op)"] - ac["v(on)"], 10.0))
+    f, adm = read_bench(figures, folder, "coreol")
+    figures.put("gain_db", extract.gain_db_at(f, adm, 10.0))
 
 
 if __name__ == "__main__":

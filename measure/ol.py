@@ -12,16 +12,25 @@ def operating_point(figures, plot, prefix):
     figures.put(f"{prefix}_op_diff_mv", 1000 * (op - on))
 
 
-def measure(figures, folder):
-    path = os.path.join(folder, "ol.raw")
-    op = rawfile.read_plot(path, "Operating Point")
+def read_open_loop(path):
+    """The AC run of an open-loop raw file: frequency (Hz) and V(op) - V(on)."""
     ac = rawfile.read_plot(path, "AC Analysis")
-    figures.say(f"read {path}: operating point and {ac.points} AC points")
-    operating_point(figures, op, "ol")
+    return ac.scale.real, ac["v(op)"] - ac["v(on)"]
+
+
+def read_bench(figures, folder, bench):
+    """Print the operating point's figures of BENCH.raw and return its AC run."""
+    path = os.path.join(folder, f"{bench}.raw")
+    operating_point(figures, rawfile.read_plot(path, "Operating Point"), bench)
+    f, adm = read_open_loop(path)
+    figures.say(f"read {path}: operating point and {len(f)} AC points")
+    return f, adm
+
+
+def measure(figures, folder):
+    f, adm = read_bench(figures, folder, "ol")
 
     # read the gain at 10 Hz, the crossover and its phase
-    f = ac.scale.real
-    adm = ac["v(op)"] - ac["v(on)"]
     figures.put("gain_db", extract.gain_db_at(f, adm, 10.0))
     ugb = extract.unity_gain_frequency(f, adm)
     figures.put("ugb_mhz", ugb / 1e6)
