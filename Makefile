@@ -2,11 +2,24 @@
 
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout model rules main check tests signoff-run crossings drift clean
+.PHONY: all venv rtl layout model rules main check tests signoff-run crossings drift clean
 
-all: rtl layout model
+all: venv rtl layout model
+
+# the measurement scripts' packages, in a virtual environment of the project's own
+# A system Python may refuse pip outside a virtual environment.
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy
+	$(PYTHON) -c "import numpy, scipy"
+	touch $@
 
 rtl:
 	$(MAKE) -C rtl
@@ -22,31 +35,33 @@ build/model/misfold_ota.osdi: model/misfold_ota.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# measure LU.b and the wide-metal spacing on the drawn core
+# measure LU.b, the wide-metal spacing and the supply bars' resistance on the drawn core
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/misfold_core.gds misfold_core
 
 # one whole-IP transient at tt, no mismatch samples
-main: rtl layout
+main: venv rtl layout
 	$(SIGNOFF) sim signoff/misfold.toml main --corner tt --samples 0 -j 1
 
-tests: rtl
-	bash tests/run_tests.sh
-	python3 tests/test_model.py
+tests: venv rtl
+	$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/test_network.py
+	$(PYTHON) tests/test_loopbreak.py
+	$(PYTHON) tests/test_model.py
 	$(PYTHON_EXE) tests/test_rules.py
 
-signoff-run: rtl layout
+signoff-run: venv rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 check: tests rules signoff-run
 
 # outside CI: each bench at the crossings of the specification's ranges
-crossings: rtl
-	python3 crossings/run.py
+crossings: venv rtl
+	$(PYTHON) crossings/run.py
 
 # outside CI: a code found at 27 C, held at -40 and 85 C
-drift: rtl
-	python3 crossings/drift.py
+drift: venv rtl
+	$(PYTHON) crossings/drift.py
 
 clean:
 	$(MAKE) -C rtl clean

@@ -9,18 +9,10 @@ Vvref vref_s 0 {vref}
 Rvref vref_s vref 1k
 
 * blocks as in misfold_amp
-* The core is split into its two blocks so that the CM loop can be broken at the CMFB
-* sense gates.
+* benches/cmloop.py writes the extracted core's copy misfold_core_cmbreak, in which the DDA
+* sense gates are the ports BRKP and BRKN.
 Xbias vdd 0 iref vbp vbpc vbnc vbn vbx vbt vbs vbd misfold_bias
-Xota vdd 0 vp vn op on xp xn tp tn vbp vbpc vbn vbx misfold_ota
-Xcmfb vdd 0 brkp brkn vref tp tn vbt vbs vbp vbpc vbn misfold_cmfb
-* the drawn core's wiring, as extracted (the two blocks' schematics carry none)
-Cw_core_op op 0 30f
-Cw_core_on on 0 30f
-Cw_core_tp tp 0 40f
-Cw_core_tn tn 0 40f
-Cw_core_xp xp 0 47f
-Cw_core_xn xn 0 48f
+Xcore vdd 0 vp vn op on xp xn vref vbp vbpc vbn vbx vbt vbs brkp brkn misfold_core_cmbreak
 Vcode0 code0_s 0 0
 Rcode0 code0_s code0 1k
 Xdac vdd 0 xp xn code0 code0 code0 code0 code0 code0 code0 vbd misfold_trimdac
@@ -28,7 +20,12 @@ Vclk clk_s 0 {vdd}
 Rclk clk_s clk 1k
 Xcmp vdd 0 on op clk code0 cmp misfold_cmp
 Ccmp cmp 0 5f
-Xnet inp inn vp vn op on misfold_fbnet
+Xnet vdd 0 inp inn vp vn op on g1 g0 misfold_fbnet
+* gain step 4: G1 G0 = 01
+Vg1 g1_s 0 0
+Rg1 g1_s g1 1k
+Vg0 g0_s 0 {vdd}
+Rg0 g0_s g0 1k
 
 * source at 0.20 V common mode
 Vinp inp_s 0 0.2

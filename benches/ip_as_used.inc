@@ -8,7 +8,7 @@ Rref vdd iref 100meg
 Vvref vref_s 0 {vref}
 Rvref vref_s vref 1k
 
-Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 cmp misfold_amp
+Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 g1 g0 cmp misfold_amp
 XCLp outp 0 cap_cmim w=25.8u l=25.8u
 XCLn outn 0 cap_cmim w=25.8u l=25.8u
 Ccmp cmp 0 5f
@@ -26,6 +26,11 @@ Vclk clk_s 0 {vdd}
 Rclk clk_s clk 1k
 Vcmpen cmpen_s 0 0
 Rcmpen cmpen_s cmpen 1k
+* gain step 4: G1 G0 = 01
+Vg1 g1_s 0 0
+Rg1 g1_s g1 1k
+Vg0 g0_s 0 {vdd}
+Rg0 g0_s g0 1k
 Vcode code 0 0
 
 * code decoder

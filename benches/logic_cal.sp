@@ -15,7 +15,12 @@ Rvref vref_s vref 1k
 
 * OTA model in its network, 1 pF of cmim per output
 Nota vdd 0 vp vn op on vref sgn m5 m4 m3 m2 m1 m0 misfold_ota vos={vos}
-Xnet inp inn vp vn op on misfold_fbnet
+Xnet vdd 0 inp inn vp vn op on g1 g0 misfold_fbnet
+* gain step 4: G1 G0 = 01
+Vg1 g1_s 0 0
+Rg1 g1_s g1 1k
+Vg0 g0_s 0 {vdd}
+Rg0 g0_s g0 1k
 XCLp on 0 cap_cmim w=25.8u l=25.8u
 XCLn op 0 cap_cmim w=25.8u l=25.8u
 

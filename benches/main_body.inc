@@ -1,5 +1,5 @@
 * Whole-IP power-up, calibration and step
-* The including deck sets vos, the source's own offset (INP above INN, volts).
+* The including deck sets vos, the source's own offset (INP above INN, volts), and tstop.
 .include $ROOT/spice/misfold_core.spice
 .include $ROOT/spice/misfold_amp.spice
 .include $ROOT/benches/cal_logic.inc
@@ -16,7 +16,7 @@ Rref vdd iref 100meg
 Vvref vref_s 0 pwl(0 0 0.1u 0 1.1u {vref})
 Rvref vref_s vref 1k
 
-Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 cmp misfold_amp
+Xamp vdd 0 inp inn outp outn vref iref clk cmpen sgn m0 m1 m2 m3 m4 m5 g1 g0 cmp misfold_amp
 XCLp outp 0 cap_cmim w=25.8u l=25.8u
 XCLn outn 0 cap_cmim w=25.8u l=25.8u
 Cdone done 0 5f
@@ -25,6 +25,11 @@ Cdone done 0 5f
 Vclk0 clk0 0 pulse(0 1 0 1n 1n 49n 100n)
 Bclk clk_s 0 V = v(vdd)*v(clk0)
 Rclk clk_s clk 100
+
+* gain step 4: G1 G0 = 01, G0 up with the supply
+Rg1 g1 0 1k
+Bg0 g0_s 0 V = v(vdd)
+Rg0 g0_s g0 1k
 
 * reset until 1.15 us, enable at 1.23 us
 Vrst rst_s 0 pwl(0 0 1.15u 0 1.151u {vdd})
@@ -44,8 +49,9 @@ Rinn inn_s inn 1k
 .save v(outp) v(outn) v(inp) v(inn) v(en) v(done) v(vdd) i(vsup) v(sgn) v(m0) v(m1) v(m2)
 + v(m3) v(m4) v(m5) v(cmpen) v(clk) v(xamp.xcmp.lp) v(xamp.xcmp.ln)
 + v(xamp.vbp) v(xamp.vbpc) v(xamp.vbnc) v(xamp.vbn) v(xamp.vbt) v(xamp.vbs) v(xamp.vbd)
+.csparam tstop_run = {tstop}
 .control
 set num_threads=1
-tran 0.5n 6.6u 0 2n
+tran 0.5n $&tstop_run 0 2n
 write main.raw
 .endc

@@ -15,12 +15,12 @@ Rvref vref_s vref 1k
 Xbias vdd 0 iref vbp vbpc vbnc vbn vbx vbt vbs vbd misfold_bias
 Xota vdd 0 vp vn op on xp xn tp tn vbp vbpc vbn vbx misfold_ota
 Xcmfb vdd 0 op on vref tp tn vbt vbs vbp vbpc vbn misfold_cmfb
-Cw_core_op op 0 30f
-Cw_core_on on 0 30f
-Cw_core_tp tp 0 40f
-Cw_core_tn tn 0 40f
-Cw_core_xp xp 0 47f
-Cw_core_xn xn 0 48f
+Cw_core_op op 0 46f
+Cw_core_on on 0 47f
+Cw_core_tp tp 0 56f
+Cw_core_tn tn 0 59f
+Cw_core_xp xp 0 60f
+Cw_core_xn xn 0 65f
 
 * trim DAC, its pins driven through 1 kOhm
 Xdac vdd 0 xp xn sgn m0 m1 m2 m3 m4 m5 vbd misfold_trimdac

@@ -15,7 +15,12 @@ Rinp inp_s inp 1k
 Rinn inn_s inn 1k
 
 * network and model at code 0
-Xnet inp inn vp vn op on misfold_fbnet
+Xnet vdd 0 inp inn vp vn op on g1 g0 misfold_fbnet
+* gain step 4: G1 G0 = 01
+Vg1 g1_s 0 0
+Rg1 g1_s g1 1k
+Vg0 g0_s 0 {vdd}
+Rg0 g0_s g0 1k
 Nota vdd 0 vp vn op on vref low low low low low low low misfold_ota
 
 * logic pins low, idle comparator, next stage

@@ -90,7 +90,7 @@ def write_record(path, rows, started, commit, dirty):
         "residual offset at the pins at -40, 27 and 85 C (tt, 1.2 V, corners tt_cold, tt and "
         "tt_hot). Re-calibrate after a change of temperature.")
     add("")
-    add("You make the record with `python3 crossings/drift.py` from the project's root. The "
+    add("You make the record with `make drift` from the project's root. The "
         "calibration is the whole-IP transient `mainos` (comparator and logic included). The "
         "residual comes from the DC deck `benches/drift.sp`, which holds a signed code and the "
         "source offset and prints `offset_mv`, the differential output / 4 with its sign. You "

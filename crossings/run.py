@@ -166,7 +166,7 @@ def write_record(path, results, started, commit, dirty):
         "--corner` judges every row of a bench at the corner given, also a row that the "
         "specification states at fewer corners; such a row is marked, and its verdict at a "
         "crossing is for reading only. You run the record with "
-        "`python3 crossings/run.py` from the project's root, and one bench at one crossing "
+        "`make crossings` from the project's root, and one bench at one crossing "
         "with `signoff sim crossings/misfold_crossings.toml BENCH --corner C --samples 0 -j 1`.")
     add("")
     add("| corner | MOS | VDD (V) | temperature (C) | rhigh and cap_cmim | reason |")

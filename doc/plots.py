@@ -144,12 +144,50 @@ def offsets(spec):
     save(fig, "offsets.png")
 
 
+def output_noise(spec):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for corner in CORNERS:
+        plot = rawfile.read_plot(os.path.join(run_dir(spec, "noiseout", f"{corner}_vref_0.55"), "noiseout.raw"),
+                                 "Noise Spectral Density")
+        f = plot.scale.real
+        top.loglog(f, 1e9 * np.sqrt(plot["onoise_spectrum"].real), label=corner)
+        bottom.semilogx(f, 1e6 * plot["v(integral)"].real, label=corner)
+    bottom.axhline(400, color="grey", lw=0.8)
+    top.set_ylabel("density (nV/rtHz)")
+    top.set_title("Differential output noise, IP as used, gain 4, Vref 0.55 V")
+    top.legend(fontsize=8)
+    bottom.set_ylabel("integral from 1 Hz (uV rms)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", lw=0.3)
+    bottom.set_xlim(1, 1e9)
+    save(fig, "output_noise.png")
+
+
+def kick(spec):
+    fig, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        plots = rawfile.read_plots(os.path.join(run_dir(spec, "kick", f"{corner}_vref_0.55"), "kick.raw"),
+                                   "Transient Analysis", 5)
+        tran = plots[0]
+        t = tran.scale.real
+        dout = tran["v(outp)"].real - tran["v(outn)"].real
+        before = extract.window_average(t, dout, t[0], 49e-9)
+        axis.plot(1e9 * (t - 50e-9), 1000 * (dout - before), label=corner)
+    axis.axhspan(-0.3, 0.3, color="grey", alpha=0.3)
+    axis.set_ylim(-2, 2)
+    axis.set_xlim(-10, 300)
+    label(axis, "Kick from the positive full scale, gain 4, Vref 0.55 V (band: 0.3 mV)",
+          "time after the switch closes (ns)", "differential output error (mV)")
+    save(fig, "kick.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a signoff run.")
     parser.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "signoff", "misfold"),
                         help="the run's folder (default build/signoff/misfold)")
     spec = os.path.join(parser.parse_args().run, "spec")
-    for plot in (open_loop, cm_settling, main_transient, trim_curve, offsets):
+    for plot in (open_loop, cm_settling, main_transient, trim_curve, offsets, output_noise, kick):
         say(f"drawing {plot.__name__}")
         plot(spec)
 

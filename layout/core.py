@@ -1,4 +1,5 @@
 # misfold_core layout
+import math
 import os
 import sys
 
@@ -13,6 +14,7 @@ GDS = "build/layout/misfold_core.gds"
 # layers
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+V3, M4 = (49, 0), (50, 0)
 M3_LABEL = (30, 25)
 
 # grid (um)
@@ -21,6 +23,21 @@ TRUNK_W, RAIL_TRUNK_W, TRUNK_SPACE = 0.24, 1.0, 0.8
 ISLAND_GAP, GROUP_GAP = 0.6, 1.2
 TIE_W, TIE_CLEAR, BLOCK_GAP = 1.0, 0.6, 2.5
 SUPPLY = {"pmos": "VDD", "nmos": "VSS"}
+
+# supply wiring (um)
+# A bar that few source strips join is drawn taller. Each strip's current must spread into
+# enough vias near it, at up to 20 Ohm each, and on a 1.6 um bar it sits up to 0.4 Ohm from
+# the pin.
+BAR_W, SPARSE_STRIPS, SPARSE_BAR_W = 1.6, 4, 6.0
+PLATE_SPACE, STRIPE_W, STRIPE_GAP, BRIDGE_PITCH, BRIDGE_H = 0.8, 30.0, 1.0, 20.0, 3.0
+MIN_TRACK = 0.6
+
+# Each supply's label sits this far up its rows, from the bottom. The heights were chosen from
+# the rule script's figures so that the bars farthest from the pin are served alike.
+PIN_HEIGHT = {"VDD": 0.2, "VSS": 0.4}
+
+# cuts in arrays over 3 x 3 keep 0.29 um apart in one direction (V1.b1, Vn.b1)
+CUT, CUT_PITCH_X, CUT_PITCH_Y, CUT_MARGIN = 0.19, 0.48, 0.41, 0.05
 
 # mirrored pairs: trunks left and right of the supply trunks, tracks about the channel middle
 PAIRS = [("OP", "ON"), ("XP", "XN"), ("TP", "TN"), ("GP", "GN"), ("VP", "VN"), ("SA", "SB"),
@@ -227,6 +244,16 @@ class Row:
         self.top = max([self.wf + 0.4] + [y + TRACK_W / 2 for y in self.gate_y.values()])
         self.bottom = min([-0.2] + [y - TRACK_W / 2 for y in self.sd_y.values()])
 
+        # count supply strips beside a finger that conducts: not a dummy, nor a MOS capacitor
+        self.sources = 0
+        for island, *_ in self.islands:
+            nets = [island[0]["left"]] + [f["right"] for f in island]
+            for k, net in enumerate(nets):
+                beside = island[max(k - 1, 0):k + 1]
+                if net in supply and any(f["device"] is not None and f["gate"] not in supply
+                                         and not {f["left"], f["right"]} <= supply for f in beside):
+                    self.sources += 1
+
 
 def ordered(nets):
     """Channel order: other signals, then the pairs mirrored about the middle, P side first."""
@@ -346,21 +373,28 @@ def plan_rows(devices):
     return blocks, dummies
 
 
+def bar_height(above):
+    return SPARSE_BAR_W if above is not None and 0 < above.sources <= SPARSE_STRIPS else BAR_W
+
+
 def draw_blocks(top, blocks):
     """Stack the blocks from y = 0 down; return the track spans and the horizontal tie bars."""
     width = max(row.width for _, rows in blocks for row in rows) + 2 * (TIE_CLEAR + 1.0)
     left, right = -width / 2 - TIE_W, width / 2
     spans, bars, count, y = [], [], 0, 0.0
     for kind, rows in blocks:
-        block_top, first_bar = y, len(bars)
+        block_top, first_bar, above = y, len(bars), None
         for row in rows:
-            bars.append((kind, y - TIE_W, y))
-            y -= TIE_W + TIE_CLEAR + row.top
+            height = bar_height(above)
+            bars.append((kind, y - height, y))
+            y -= height + TIE_CLEAR + row.top
             spans += draw_row(top, row, y, count)
             count += 1
             y += row.bottom - TIE_CLEAR
-        bars.append((kind, y - TIE_W, y))
-        y -= TIE_W
+            above = row
+        height = bar_height(above)
+        bars.append((kind, y - height, y))
+        y -= height
 
         # close the ring at both sides, between the bars
         for upper, lower in zip(bars[first_bar:], bars[first_bar + 1:]):
@@ -378,9 +412,9 @@ def draw_blocks(top, blocks):
 
     # draw the bars across the whole width
     for kind, y1, y2 in bars:
-        place(top, tie(kind, width + 2 * TIE_W, TIE_W), left, y1)
+        place(top, tie(kind, width + 2 * TIE_W, y2 - y1), left, y1)
         box(top, M1, left, y1, right + TIE_W, y2)
-    return spans, bars
+    return spans, [(kind, y1, y2, left, right + TIE_W) for kind, y1, y2 in bars]
 
 
 def draw_wiring(top, spans, bars, ports):
@@ -416,30 +450,118 @@ def draw_wiring(top, spans, bars, ports):
                 x1, x2 = min(sp["x1"], -sn["x2"]), max(sp["x2"], -sn["x1"])
                 sp["x1"], sp["x2"], sn["x1"], sn["x2"] = x1, x2, -x2, -x1
 
-    # draw tracks, their Via2 and the ties' via stacks
+    # draw tracks, no shorter than the least Metal2 area allows, and their Via2
     ends = {}
     for s in spans:
-        box(top, M2, s["x1"] - 0.15, s["y"] - TRACK_W / 2, s["x2"] + 0.15, s["y"] + TRACK_W / 2)
+        x1, x2 = s["x1"] - 0.15, s["x2"] + 0.15
+        stretch = max(0.0, MIN_TRACK - (x2 - x1)) / 2
+        box(top, M2, x1 - stretch, s["y"] - TRACK_W / 2, x2 + stretch, s["y"] + TRACK_W / 2)
         if s["net"] in columns:
             via2(top, columns[s["net"]], s["y"])
             ends.setdefault(s["net"], []).append(s["y"])
-    for kind, y1, y2 in bars:
-        net, yc = SUPPLY[kind], (y1 + y2) / 2
-        via1(top, columns[net], yc)
-        box(top, M2, columns[net] - 0.25, yc - 0.25, columns[net] + 0.25, yc + 0.25)
-        via2(top, columns[net], yc)
-        ends.setdefault(net, []).append(yc)
+    for kind, y1, y2, *_ in bars:
+        ends.setdefault(SUPPLY[kind], []).extend([y1, y2])
 
-    # draw trunks, a pair's two of equal length, and label the ports
+    # draw trunks, a pair's two of equal length, and label the signal ports
     for p, n in pairs:
         ends[p] = ends[n] = ends[p] + ends[n]
+    trunks = {}
     for net, x in columns.items():
         w = RAIL_TRUNK_W if net in SUPPLY.values() else TRUNK_W
         y1, y2 = min(ends[net]) - 0.2, max(ends[net]) + 0.2
-        box(top, M3, x - w / 2, min(y1, y2 - 0.8), x + w / 2, y2)
-        if net in ports:
+        y1 = min(y1, y2 - 0.8)
+        box(top, M3, x - w / 2, y1, x + w / 2, y2)
+        trunks[net] = db.Region(db.Box(um(x - w / 2), um(y1), um(x + w / 2), um(y2)))
+        if net in ports and net not in SUPPLY.values():
             top.shapes(LAYOUT.layer(*M3_LABEL)).insert(db.Text(net, db.Trans(um(x), um(y2 - 0.2))))
+    draw_supply(top, bars, trunks, max(-edges[0], edges[1]) - TRUNK_SPACE)
     return columns
+
+
+def cuts(cell, layer, area, rows):
+    """Fill an area with cuts on a lattice common to the whole cell, at the given heights; return them."""
+    reach, pitch, half = um(CUT_MARGIN + CUT / 2), um(CUT_PITCH_X), um(CUT / 2)
+    drawn = []
+    for polygon in area.each():
+        for piece in polygon.decompose_trapezoids():
+            b = piece.bbox()
+            k = -(-(b.left + reach) // pitch)
+            while k * pitch <= b.right - reach:
+                for y in (um(y) for y in rows):
+                    if b.bottom + reach <= y <= b.top - reach:
+                        drawn.append(db.Box(k * pitch - half, y - half, k * pitch + half, y + half))
+                k += 1
+    if cell is not None:
+        for cut_box in drawn:
+            cell.shapes(LAYOUT.layer(*layer)).insert(cut_box)
+    return drawn
+
+
+def draw_supply(top, bars, trunks, signal_edge):
+    """Strap the bars in Metal2, land Metal3 wherever it is free, cover each supply's rows in Metal4."""
+    x1, x2 = bars[0][3], bars[0][4]
+    inner = signal_edge + PLATE_SPACE
+    extents = {}
+    for kind, y1, y2, *_ in bars:
+        low, high = extents.get(SUPPLY[kind], (y1, y2))
+        extents[SUPPLY[kind]] = (min(low, y1), max(high, y2))
+
+    # plates in Metal3 beside the signal trunks, over each supply's own rows
+    plates = {}
+    for net, (y1, y2) in extents.items():
+        plates[net] = db.Region()
+        for a, b in ((x1, -inner), (inner, x2)):
+            box(top, M3, a, y1, b, y2)
+            plates[net].insert(db.Box(um(a), um(y1), um(b), um(y2)))
+
+    # stripes in Metal4 under the width that needs slits (Slt.c), bridged across their gaps
+    stripes = {}
+    for net, (y1, y2) in extents.items():
+        count = math.ceil((x2 - x1 + STRIPE_GAP) / (STRIPE_W + STRIPE_GAP))
+        w = (x2 - x1 - (count - 1) * STRIPE_GAP) / count
+        bridges = max(1, round((y2 - y1) / BRIDGE_PITCH))
+        shapes = [(x1 + i * (w + STRIPE_GAP), y1, x1 + i * (w + STRIPE_GAP) + w, y2) for i in range(count)]
+        for i in range(1, count):
+            a = x1 + i * (w + STRIPE_GAP)
+            for k in range(bridges):
+                yb = y1 + (k + 0.5) * (y2 - y1) / bridges
+                shapes.append((a - STRIPE_GAP, yb - BRIDGE_H / 2, a, yb + BRIDGE_H / 2))
+        stripes[net] = db.Region()
+        for shape in shapes:
+            box(top, M4, *shape)
+            stripes[net].insert(db.Box(*(um(v) for v in shape)))
+
+    # strap each bar, and land Metal3 on it wherever no other net's Metal3 runs. The cuts start
+    # at the top edge, where the source strips of the row above join the bar.
+    for kind, y1, y2, *_ in bars:
+        net = SUPPLY[kind]
+        count = int((y2 - y1 - 2 * CUT_MARGIN - CUT) // CUT_PITCH_Y) + 1
+        rows = [y2 - CUT_MARGIN - CUT / 2 - k * CUT_PITCH_Y for k in range(count)]
+        strap = db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
+        box(top, M2, x1, y1, x2, y2)
+        cuts(top, V1, strap, rows)
+        others = sum((r for n, r in trunks.items() if n != net), db.Region())
+        others += sum((r for n, r in plates.items() if n != net), db.Region())
+        landing = (strap - others.sized(um(0.24))).merged().sized(-um(0.15)).sized(um(0.15))
+        landing = landing.interacting(db.Region(cuts(None, V2, landing, rows)))
+        for polygon in landing.each():
+            top.shapes(LAYOUT.layer(*M3)).insert(polygon)
+        cuts(top, V2, landing, rows)
+
+        # keep these Via3 off the plates, whose own rows need not line up with the bar's
+        cuts(top, V3, (landing - plates[net].sized(um(0.22))) & stripes[net], rows)
+
+    # join plates to stripes all the way up, on every third row of the lattice
+    for net, (y1, y2) in extents.items():
+        rows = [y1 + CUT_MARGIN + CUT / 2 + k * 3 * CUT_PITCH_Y
+                for k in range(int((y2 - y1 - 2 * CUT_MARGIN - CUT) // (3 * CUT_PITCH_Y)) + 1)]
+        cuts(top, V3, plates[net] & stripes[net], rows)
+
+    # label each supply on its plate
+    for net, (y1, y2) in extents.items():
+        x = (inner + x2) / 2 * (-1 if net == "VSS" else 1)
+        y = y1 + PIN_HEIGHT[net] * (y2 - y1)
+        top.shapes(LAYOUT.layer(*M3_LABEL)).insert(db.Text(net, db.Trans(um(x), um(y))))
 
 
 def check_dummies(dummies, netlist_dummies):

@@ -7,6 +7,7 @@ import numpy as np
 from measure import extract, rawfile, report
 
 SWEEPS = ([-0.075, 0.0, 0.075], [-0.076, -0.074], [0.074, 0.076])
+SOURCE_OHMS = 1e3
 
 
 def incremental_gain(plot):
@@ -36,6 +37,10 @@ def measure(figures, folder):
     figures.put("err_swing_pos_mv", abs(cm_mv[2]))
     figures.put("err_mv", abs(cm_mv[1]))
     figures.put("err_swing_mv", extract.worse(abs(cm_mv[0]), abs(cm_mv[2])))
+
+    # read the current that the source sinks at rest, per pin
+    sink = ((swing["v(inp)"] - swing["v(inp_s)"]) + (swing["v(inn)"] - swing["v(inn_s)"])) / 2 / SOURCE_OHMS
+    figures.put("source_sink_ua", 1e6 * sink[1])
 
     # take the gain at both ends
     gain_neg = incremental_gain(plots[1])

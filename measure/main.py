@@ -11,11 +11,11 @@ STEP_AT = 5.6e-6
 LATE_DONE = 5.3e-6
 SIGN_DECISION = 2.52e-6
 BIASES = ("vbp", "vbpc", "vbnc", "vbn", "vbt", "vbs", "vbd")
-WINDOWS = {"before": (3.6e-6, 3.7e-6), "after": (5.4e-6, 5.5e-6), "step": (6.5e-6, 6.6e-6),
-           "supply": (5.1e-6, 5.5e-6), "cmpen": (5.1e-6, 6.6e-6)}
+WINDOWS = {"before": (3.6e-6, 3.7e-6), "after": (5.4e-6, 5.5e-6), "step": (10.0e-6, 10.1e-6),
+           "supply": (5.1e-6, 5.5e-6), "cmpen": (5.1e-6, 5.5e-6)}
 
 
-def measure(figures, folder):
+def measure(figures, folder, step=True):
     path = os.path.join(folder, "main.raw")
     plot = rawfile.read_plot(path, "Transient Analysis")
     t = plot.scale
@@ -38,32 +38,39 @@ def measure(figures, folder):
     figures.put("code_sgn", int(pins["sgn"]))
     figures.put("code_mag", sum(int(pins[f"m{bit}"]) << bit for bit in range(6)))
     figures.put("cmpen_after_v", extract.window_max(t, plot["v(cmpen)"], *WINDOWS["cmpen"]))
+    if step and t[-1] < WINDOWS["step"][1]:
+        raise extract.MeasureError(f"the run ends at {t[-1] * 1e6:.4g} us, before the step's window")
 
     # average the windows
     vout = plot["v(outp)"] - plot["v(outn)"]
     vin = plot["v(inp)"] - plot["v(inn)"]
-    vo = {name: extract.window_average(t, vout, *WINDOWS[name]) for name in ("before", "after", "step")}
-    vi = {name: extract.window_average(t, vin, *WINDOWS[name]) for name in ("after", "step")}
+    reads = ("before", "after", "step") if step else ("before", "after")
+    vo = {name: extract.window_average(t, vout, *WINDOWS[name]) for name in reads}
+    vi = {name: extract.window_average(t, vin, *WINDOWS[name]) for name in reads}
     supply = extract.window_average(t, plot["i(vsup)"], *WINDOWS["supply"])
     figures.put("offset_before_signed_mv", 1000 * vo["before"] / GAIN)
     figures.put("offset_after_signed_mv", 1000 * vo["after"] / GAIN)
 
     # give the window figures only when DONE came before them
     if t_done > LATE_DONE:
-        for name in ("gain", "offset_before_mv", "offset_after_mv", "idd_ua", "settle_step_ns"):
+        for name in ("gain", "offset_before_mv", "offset_after_mv", "idd_ua", "settle_step_ns")[0 if step else 1:]:
             figures.miss(name, f"DONE came at {t_done * 1e6:.4g} us, after 5.3 us, inside the windows "
                                "that read the offset and the step")
     else:
-        figures.put("gain", (vo["step"] - vo["after"]) / (vi["step"] - vi["after"]))
         figures.put("offset_before_mv", 1000 * abs(vo["before"]) / GAIN)
         figures.put("offset_after_mv", 1000 * abs(vo["after"]) / GAIN)
         figures.put("idd_ua", -1e6 * supply)
-        band = 0.001 * abs(vo["step"] - vo["after"])
-        try:
-            settle = extract.settling_time(t, vout, vo["step"], band, start=STEP_AT)
-            figures.put("settle_step_ns", 1e9 * settle)
-        except extract.NotSettled as late:
-            figures.miss("settle_step_ns", f"the step is not within 0.1 % at the end: {late}")
+    if t_done <= LATE_DONE and step:
+        figures.put("gain", (vo["step"] - vo["after"]) / (vi["step"] - vi["after"]))
+
+        # time the step into 1 % and 0.1 % of the value read at the end
+        for percent in (1, 0.1):
+            band = percent / 100 * abs(vo["step"] - vo["after"])
+            name = f"settle_step{'_1pct' if percent == 1 else ''}_ns"
+            try:
+                figures.put(name, 1e9 * extract.settling_time(t, vout, vo["step"], band, start=STEP_AT))
+            except extract.NotSettled as late:
+                figures.miss(name, f"the step is not within {percent} % at the end: {late}")
     figures.put("done_us", 1e6 * (t_done - t_en))
 
     # time the last decision, from CLK's fall to the latch nodes VDD/2 apart
@@ -83,4 +90,8 @@ def measure(figures, folder):
 
 
 if __name__ == "__main__":
-    report.main("main", measure, sys.argv[1] if len(sys.argv) > 1 else None)
+    # mainos runs end before the step
+    arguments = sys.argv[1:]
+    step = "--no-step" not in arguments
+    folders = [a for a in arguments if a != "--no-step"]
+    report.main("main", lambda figures, folder: measure(figures, folder, step), folders[0] if folders else None)

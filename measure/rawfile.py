@@ -172,7 +172,8 @@ def _read_plot(raw, position, path, index):
     names, types = [], []
     for number in range(variables):
         line, position = _next_line(raw, position, path, where)
-        words = line.split()
+        # split on tabs, as ngspice writes them: a device's noise source may have spaces in its name
+        words = [word.strip() for word in line.split("\t") if word.strip()]
         if len(words) < 3 or words[0] != str(number):
             raise RawFileError(f"{path}: bad variable line {line!r} in {where}")
         for word in words[3:]:

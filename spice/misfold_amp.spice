@@ -1,5 +1,5 @@
 * misfold_amp: whole analog IP
-.subckt misfold_amp VDD VSS INP INN OUTP OUTN VREF IREF CLK CMPEN SGN M0 M1 M2 M3 M4 M5 CMP
+.subckt misfold_amp VDD VSS INP INN OUTP OUTN VREF IREF CLK CMPEN SGN M0 M1 M2 M3 M4 M5 G1 G0 CMP
 * This file includes none of its blocks, so a deck must include them itself.
 
 * bias generator
@@ -14,8 +14,8 @@ Xdac VDD VSS XP XN SGN M0 M1 M2 M3 M4 M5 VBD misfold_trimdac
 * comparator
 Xcmp VDD VSS OUTP OUTN CLK CMPEN CMP misfold_cmp
 
-* feedback network
-Xnet INP INN VP VN OUTN OUTP misfold_fbnet
+* feedback network and its gain step
+Xnet VDD VSS INP INN VP VN OUTN OUTP G1 G0 misfold_fbnet
 
 * estimated wire loads between blocks
 Cw_outp OUTP VSS 10f

@@ -64,10 +64,10 @@ XMRCN VBN GR XR VSS sg13_lv_nmos w=8.1u l=1u ng=2 as=2.754p ad=1.539p ps=17.56u 
 XMRSN XR VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * booster copy, one side of the OTA's, against its own VBX copy
 XMRBT BSR VBP VDD VDD sg13_lv_pmos w=3.43u l=1u ng=1 as=1.166p ad=1.166p ps=7.54u pd=7.54u
-XMRBI GR XR BSR VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMRBR BDR VBXR BSR VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMRBD BDR BDR VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRBM GR BDR VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRBI GR XR BSR VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMRBR BDR VBXR BSR VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMRBD BDR BDR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRBM GR BDR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBA GR XR VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VBX, the folding nodes' level

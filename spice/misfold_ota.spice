@@ -28,21 +28,32 @@ XMCNN ON GN XN VSS sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.
 * sink replica sits off XP and the static CM error at ff_hot passes 1 mV
 XMBTP BSP VBP VDD VDD sg13_lv_pmos w=3.43u l=1u ng=1 as=1.166p ad=1.166p ps=7.54u pd=7.54u
 XMBTN BSN VBP VDD VDD sg13_lv_pmos w=3.43u l=1u ng=1 as=1.166p ad=1.166p ps=7.54u pd=7.54u
-* inputs 8u/2u in weak inversion, so GP at XP + Vgs leaves them saturated
-XMBIP GP XP BSP VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMBRP BDP VBX BSP VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMBIN GN XN BSN VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMBRN BDN VBX BSN VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* inputs 4u/1u in weak inversion, so GP at XP + Vgs leaves them saturated
+* At 8u/2u their 110 fF of gate on XP cost the booster loop 5 to 15 deg of margin. The same
+* W/L keeps their Vgs and gm.
+XMBIP GP XP BSP VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMBRP BDP VBX BSP VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMBIN GN XN BSN VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMBRN BDN VBX BSN VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * mirror loads
-XMBDP BDP BDP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBMP GP BDP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBDN BDN BDN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBMN GN BDN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/2u at 1.9 uA puts the mirror pole on BDP near 120 MHz. At 2u/4u it sat at 35 MHz,
+* where the booster loop crosses.
+XMBDP BDP BDP VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBMP GP BDP VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBDN BDN BDN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBMN GN BDN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The pair's pull-down on GP is limited to its tail, too slow when the outputs recover from
 * 0 V and XP runs high. This device, nearly off at XP near VBX (at ff_hot it holds XP at
 * 0.22 V, 3 mV above the sinks' Vdsat), pulls GP down at once then.
 XMBAP GP XP VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBAN GN XN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* compensation, 42 to 45 fF of gate on GP (GN)
+* The two boosters couple through the outputs, the CMFB and the network, and their common
+* mode has the least margin. The load brings the booster loops' crossover down to 24 to
+* 38 MHz, below the poles of XP and BDP. GP sits 0.47 to 0.59 V above VSS, so the channel
+* stays inverted.
+XMCGP VSS GP VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCGN VSS GN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * folding sinks
 * 85 uA = tail/2 + branch + trim/2, 21 x 1u/1u; 1 um keeps VBN light for CM recovery

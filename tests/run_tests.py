@@ -153,6 +153,11 @@ def reader_cases():
     check("unparsable number raises",
           *refused("number.raw", b"\n".join(lines).replace(b"e+00\n", b"q+00\n", 1)))
 
+    # read a variable whose name has a space, as a device's noise source does
+    spaced = data.replace(b"\tv(b)\t", b"\tv(b) body noise\t", 1)
+    check("a variable name with a space reads whole",
+          "v(b) body noise" in rawfile.read(write_copy("spaced.raw", spaced))[0].names)
+
 
 # extractors on synthetic data
 
@@ -312,7 +317,8 @@ def cmdc_cases():
     figures, status, _ = run_post(folder, "cmdc")
     expect("cmdc post: 1 mV at rest, 4 mV at the positive end, gain 3.7 at the negative end", figures,
            {"err_mv": (1, 1e-6), "err_swing_mv": (4, 1e-6), "err_swing_neg_mv": (2, 1e-6),
-            "gain_swing": (3.7, 1e-4), "gain_swing_pos": (4.3, 1e-4)}, ok, 0, status)
+            "gain_swing": (3.7, 1e-4), "gain_swing_pos": (4.3, 1e-4), "source_sink_ua": (0.6, 1e-6)},
+           ok, 0, status)
     edits = (("0.040*v(vdiff) + 2*v(vdiff) + v(vdiff)*v(vdiff)",
               "-0.040*v(vdiff) + 2*v(vdiff) - v(vdiff)*v(vdiff)"),
              ("0.040*v(vdiff) - 2*v(vdiff) - v(vdiff)*v(vdiff)",
@@ -347,6 +353,7 @@ def main_cases():
            "decision 1.5 ns, biases 0.3125 %", figures,
            {"gain": (4.024, 1e-4), "offset_before_mv": (2, 1e-4), "offset_after_mv": (0.3, 1e-4),
             "done_us": (3.77, 1e-4), "idd_ua": (500, 0.01), "settle_step_ns": (99.9, 0.01),
+            "settle_step_1pct_ns": (99.0, 0.01),
             "cmp_last_ns": (1.5, 0.001), "bias_settle_pct": (0.3125, 1e-4), "code_mag": (37, 0),
             "code_sgn": (1, 0)}, ok, 0, status)
 
@@ -360,6 +367,17 @@ def main_cases():
     expect("main post mirrored: the same magnitudes, signs swapped", figures,
            {"offset_before_mv": (2, 1e-4), "offset_after_mv": (0.3, 1e-4),
             "offset_before_signed_mv": (-2, 1e-4), "offset_after_signed_mv": (0.3, 1e-4)}, ok, 0, status)
+
+    # read a run that ends before the step, with and without the step expected
+    edits = (("tran 1n 10.1u 0 1n", "tran 1n 5.55u 0 1n"),)
+    folder, ok = run_deck("main_no_step", "main_synthetic.sp", edits)
+    figures, status, _ = run_post(folder, "main", "--no-step")
+    expect("main post --no-step on a run to 5.55 us: offsets and done, no gain, exit 0", figures,
+           {"offset_after_mv": (0.3, 1e-4), "done_us": (3.77, 1e-4), "idd_ua": (500, 0.01)},
+           ok, 0, status, ["gain", "settle_step_ns"])
+    figures, status, output = run_post(folder, "main")
+    expect("main post on a run to 5.55 us that should hold the step: no gain, exit 1", figures, {},
+           ok and "before the step's window" in output, 1, status, ["gain"])
 
     # raise DONE too late for the windows
     edits = (("pwl(0 0 4.9995u 0 5.0005u 1.2)", "pwl(0 0 5.3495u 0 5.3505u 1.2)"),)

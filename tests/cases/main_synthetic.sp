@@ -14,8 +14,9 @@ Vclk clk 0 pulse(0 1.2 0 1n 1n 49n 100n)
 * outputs and inputs
 * OUTP - OUTN is +8 mV until 3.8 us (offset_before_mv 2.0) and -1.2 mV from 4.5 us
 * (offset_after_mv 0.3). A 50 mV input step at 5.6 us is followed by a linear ramp of the
-* output to +200 mV at 5.7 us, so the gain is (200 + 1.2) / 50 = 4.024 and the output
-* enters the 0.1 % band (0.2012 mV) 99.9 ns after the step.
+* output to +200 mV at 5.7 us, held to the end at 10.1 us, so the gain is (200 + 1.2) / 50 =
+* 4.024 and the output enters the 1 % band (2.012 mV) 99.0 ns and the 0.1 % band (0.2012 mV)
+* 99.9 ns after the step.
 Vop outp 0 pwl(0 0.554 3.8u 0.554 4.5u 0.5494 5.6u 0.5494 5.7u 0.65)
 Von outn 0 pwl(0 0.546 3.8u 0.546 4.5u 0.5506 5.6u 0.5506 5.7u 0.45)
 Vip inp 0 pwl(0 0.2 5.6u 0.2 5.601u 0.225)
@@ -56,7 +57,7 @@ Xamp 0 synth_amp
 + v(xamp.vbp) v(xamp.vbpc) v(xamp.vbnc) v(xamp.vbn) v(xamp.vbt) v(xamp.vbs) v(xamp.vbd)
 .control
 set num_threads=1
-tran 1n 6.6u 0 1n
+tran 1n 10.1u 0 1n
 write main.raw
 .endc
 .end

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Loop-break tests"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import loop, loopbreak, rawfile  # noqa: E402
+from measure.loopbreak import Break, LoopBreakError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+OUT = os.path.join(ROOT, "build", "tests", "loopbreak")
+SCHEMATIC = os.path.join(CASES, "loopbreak_schematic.spice")
+EXTRACTED = os.path.join(CASES, "loopbreak_extracted.spice")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+BREAKS = [Break("BRKP", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", SCHEMATIC, "XMSA"),
+          Break("BRKN", "INN", ("xs_sb", "xs_s"), "sg13_lv_nmos", SCHEMATIC, "XMSB")]
+
+results = []
+
+
+def check(name, passed, detail=""):
+    results.append(bool(passed))
+    print(f"{'PASS' if passed else 'FAIL'} {name}" + (f": {detail}" if detail else ""), flush=True)
+
+
+def refusal(function, *args, **kwargs):
+    """The message of the LoopBreakError that function raises, or None."""
+    try:
+        function(*args, **kwargs)
+    except LoopBreakError as error:
+        return str(error)
+    return None
+
+
+def extracted():
+    with open(EXTRACTED) as f:
+        return f.read()
+
+
+def variant(name, text):
+    """Write an edited copy of a case file and return its path."""
+    path = os.path.join(OUT, name)
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+# netlist copy
+
+def copy_cases():
+    text = extracted()
+    copy, moved = loopbreak.break_copy(text, "sense", "sense_break", BREAKS, ["xs_s"])
+    check("devices found: X0 X1 on BRKP, X4 X5 X6 on BRKN",
+          moved == {"BRKP": ["X0", "X1"], "BRKN": ["X4", "X5", "X6"]}, str(moved))
+
+    # compare the copy with the original line by line
+    original = loopbreak.logical_lines(text)
+    first, last = loopbreak.subcircuit(original, "sense")
+    body = [" ".join(line.split()) for line in original[first + 1:last]]
+    lines = copy.splitlines()
+    check("header: the copy's name, the old ports, then BRKP BRKN xs_s",
+          lines[0] == ".subckt sense_break VDD VSS INP INN OUT VREF BRKP BRKN xs_s", lines[0])
+    check("last line ends the copy", lines[-1] == ".ends sense_break", lines[-1])
+    changed = [(a, b) for a, b in zip(body, lines[1:-1]) if a != b]
+    want = {"X0": "BRKP", "X1": "BRKP", "X4": "BRKN", "X5": "BRKN", "X6": "BRKN"}
+    gate_only = all(b.split()[2] == want.get(a.split()[0]) and
+                    a.split()[:2] + a.split()[3:] == b.split()[:2] + b.split()[3:] for a, b in changed)
+    check("five lines changed, each in its gate alone",
+          len(body) == len(lines) - 2 and len(changed) == 5 and gate_only, f"{len(changed)} changed")
+    capacitors = [line for line in lines if line.startswith("Cw")]
+    check("every capacitor copied unchanged",
+          capacitors == [line for line in body if line.startswith("Cw")] and len(capacitors) == 5)
+    check("the continued line X6 is joined and broken",
+          "X6 xs_s BRKN xs_sb VSS sg13_lv_nmos ad=0.57p pd=3.19u as=0.9p ps=6.6u w=3u l=0.5u" in lines)
+    check("the PMOS with the same gate and nets (X11) keeps INP",
+          any(line.startswith("X11 xs_s INP xs_sa") for line in lines))
+    check("the other subcircuit is left out", "other" not in copy)
+
+    # count and width against the schematic
+    schematic = open(SCHEMATIC).read()
+    more = variant("schematic_ng3.spice", schematic.replace("w=6u l=0.5u ng=2", "w=6u l=0.5u ng=3", 1))
+    message = refusal(loopbreak.break_copy, text, "sense", "sense_break",
+                      [Break("BRKP", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", more, "XMSA")])
+    check("schematic with 3 fingers of XMSA, 2 extracted: raises", message, message)
+    wider = variant("schematic_w8.spice", schematic.replace("w=6u l=0.5u ng=2", "w=8u l=0.5u ng=2", 1))
+    message = refusal(loopbreak.break_copy, text, "sense", "sense_break",
+                      [Break("BRKP", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", wider, "XMSA")])
+    check("schematic 8 um wide, 6 um extracted: raises", message, message)
+    fewer = text.replace("X5 xs_sb INN xs_s", "X5 xs_sb VSS xs_s")
+    message = refusal(loopbreak.break_copy, fewer, "sense", "sense_break", BREAKS)
+    check("one XMSB finger lost from the extraction: raises", message, message)
+    message = refusal(loopbreak.break_copy, text, "sense", "sense_break",
+                      [Break("BRKP", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", SCHEMATIC, "XMZZ")])
+    check("a device that the schematic lacks: raises", message, message)
+
+    # ports and cells
+    message = refusal(loopbreak.break_copy, text, "sense", "sense_break",
+                      [Break("xs_r", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", SCHEMATIC, "XMSA")])
+    check("a break port that is already a net: raises", message, message)
+    message = refusal(loopbreak.break_copy, text, "sense", "sense_break", BREAKS, ["xs_gp"])
+    check("exposing a net that does not exist: raises", message, message)
+    message = refusal(loopbreak.break_copy, text, "nothere", "copy", BREAKS)
+    check("a cell that the netlist lacks: raises", message, message)
+
+
+# Tian's method on one break
+
+def run_deck(name, case, edits=()):
+    folder = os.path.join(OUT, name)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    with open(os.path.join(CASES, case)) as f:
+        text = f.read()
+    for old, new in edits:
+        text = text.replace(old, new)
+    text = text.replace("../../benches/", os.path.join(ROOT, "benches") + "/")
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    return folder, done.returncode == 0 and not re.search(r"^\s*Error", log, re.M)
+
+
+def single_ended_cases():
+    # compute the known loop's figures
+    f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
+    load = 1e3 * 10e3 / 11e3
+    f2 = 1 / (2 * np.pi * load * 15.915e-12)
+
+    def known(f):
+        return 1e-3 * 1e6 * 1e-3 * load / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+    crossover = optimize.brentq(lambda f: abs(known(f)) - 1, 1e3, 1e8) / 1e6
+    margin = 180 + np.degrees(np.angle(known(crossover * 1e6)))
+    low = known(10).real
+
+    folder, ok = run_deck("tian_se", "tian_single_ended.sp")
+    check("single-ended deck runs", ok, folder)
+    if not ok:
+        return
+    done = subprocess.run([sys.executable, "-m", "measure.loop", "se", folder], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, done.stdout.splitlines()) if m}
+    passed = (done.returncode == 0 and abs(figures.get("loop_gain", 0) - low) < 1e-3 * low
+              and abs(figures.get("ugf_mhz", 0) - crossover) < 0.005 * crossover
+              and abs(figures.get("pm_deg", 0) - margin) < 0.5)
+    check(f"se post: loop gain {low:.1f}, crossover {crossover:.4f} MHz, margin {margin:.2f} deg", passed,
+          f"exit {done.returncode}; {figures}")
+
+    # read a file of two breaks, which se refuses
+    folder, ok = run_deck("tian_two", "tian_two_pole.sp")
+    try:
+        loop.loop_gain(os.path.join(folder, "loop.raw"), "se")
+        message = None
+    except rawfile.RawFileError as error:
+        message = str(error)
+    check("se on a file with two breaks raises", ok and message, message)
+
+
+def main():
+    if shutil.which("ngspice") is None:
+        print("FAIL ngspice is not on PATH")
+        print("0 passed, 1 failed")
+        return 1
+    os.makedirs(OUT, exist_ok=True)
+    for group in (copy_cases, single_ended_cases):
+        print(f"== {group.__name__.replace('_cases', '').replace('_', ' ')}", flush=True)
+        try:
+            group()
+        except Exception as error:
+            check(f"{group.__name__} ran to its end", False, f"{type(error).__name__}: {error}")
+    passed = sum(results)
+    print(f"{passed} passed, {len(results) - passed} failed")
+    return 0 if passed == len(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

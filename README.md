@@ -2,7 +2,9 @@
 
 misfold is a self-calibrating, fully differential SAR-ADC driver for IHP SG13G2, built for a
 wearable biopotential and PPG chip. A PMOS-input folded-cascode OTA with a closed-loop gain
-of 4 set by an rhigh ratio (Rf = 4 Rin) drives 1 pF of cap_cmim per side. Its output common
+of 4 set by an rhigh ratio (Rf = 4 Rin) drives 1 pF of cap_cmim per side. Two logic pins select
+gains of 2, 4, 8 and 16 by lengthening Rf, and cap_cmim across Rin and every Rf segment keeps
+the divider compensated, so a SAR converter's kick decays with the loop. Its output common
 mode is held at Vref (0.55 to 0.60 V) by a continuous-time CMFB whose NMOS
 differential-difference pairs inject their correction current straight into the folded
 branches, with no diode-connected transistor in the correction path. The NMOS cascodes are
@@ -16,12 +18,19 @@ drawn as one core by a klayout.db script and judged extracted.
 ## Block diagram
 
 ```
-                      Cf                     Cf
-              +-------||-------+     +-------||-------+
-              |     Rf=4 u     |     |     Rf=4 u     |
- INP --Rin(1u)-+---/\/\/\/\----+     +---/\/\/\/\----+-- Rin(1u)-- INN
-               |               |     |               |
-               +-> VN  [misfold_core: OTA + CMFB]  VP <-+
+                  Cf ladder, a cap_cmim across each Rf segment (units of 150 kOhm)
+                 +--||--+  +--||--+  +---||---+  +---||---+
+                 | 3 pF |  | 3 pF |  | 1.57 pF|  | 0.89 pF|
+ OUTN = OP ------+--2u--+--+--2u--+--+---4u---+--+---8u---+
+                        T2        T4          T8          T16
+                        |         |           |           |     NMOS tap switches, one on
+                        +---------+-----------+-----------+--   (G1 G0 = 00 01 10 11)
+                                                             |
+ INP ----+---Rin 1u---+--------------------------------------+-- VN -> misfold_core
+         +----||------+      (P side the same: INN, VP, OUTP = ON)
+           Cr 5.15 pF
+
+                  VN, VP -> [misfold_core: OTA + CMFB]
                         OP   ON   XP XN  VBX
    OUTN (=OP) ----------+    |    ^  ^    ^        OUTP (=ON)
    1 pF cmim (next stage)|   |    |  |    |        1 pF cmim (next stage)
@@ -33,7 +42,7 @@ drawn as one core by a klayout.db script and judged extracted.
 
 ## Pins and signs
 
-OUTP - OUTN = +4 (INP - INN). These signs hold in every block:
+OUTP - OUTN = +G (INP - INN), G = 4 at G1 G0 = 01. These signs hold in every block:
 
 | net | sign |
 |---|---|
@@ -55,6 +64,7 @@ misfold_amp, the analog IP:
 | CLK | input | logic | 10 MHz; the comparator evaluates while it is low |
 | CMPEN | input | logic | comparator enable, changes on rising CLK edges |
 | SGN, M0..M5 | input | logic | trim code, sign and magnitude |
+| G1, G0 | input | logic | gain step: 00, 01, 10, 11 for 2, 4, 8, 16 |
 | CMP | output | logic | comparator decision, held between evaluations |
 
 misfold_cal, the calibration logic (rtl/misfold_cal.sv):
@@ -85,7 +95,7 @@ temperature change.
 | misfold_bias | spice/misfold_bias.spice | every bias from IREF, replicas that hold the CM balance, VBX |
 | misfold_trimdac | spice/misfold_trimdac.spice | sign + 6 bits, CM-neutral half cells, own switch drivers (typed out by spice/gen_trimdac.py) |
 | misfold_cmp | spice/misfold_cmp.spice | StrongARM and a NOR SR latch held reset while CMPEN is low |
-| misfold_fbnet | spice/misfold_fbnet.spice | rhigh units, Rin 1 and Rf 4 in series; Cf in cap_cmim |
+| misfold_fbnet | spice/misfold_fbnet.spice | rhigh units, Rin 1 and an Rf ladder of 2, 2, 4 and 8 with a cap_cmim segment across each and Cr across Rin; NMOS tap switches and their CMOS decoder |
 | misfold_amp | spice/misfold_amp.spice | the whole analog IP |
 | misfold_cal | rtl/misfold_cal.sv | the SAR calibration; rtl/misfold_cal_cosim.sv wraps it for d_cosim |
 | misfold_ota_model | model/misfold_ota.va | Verilog-A model of the core and its trim input, fitted at each corner by the model bench |
@@ -173,22 +183,30 @@ must then fail, and in the run above each did.
   gain). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
   means that all that failed is on the pending list `signoff/pending`, which CI prints.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator and g++, the IHP SG13G2
-  PDK under `PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or installed from PyPI by
-  `.ci/run`), python3 with numpy and scipy (installed from PyPI by `.ci/run` when missing),
-  make.
+  PDK under `PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`; `.ci/run` adds klayout from
+  PyPI to the project's virtual environment when that Python lacks it), python3 with venv, and
+  make. numpy and scipy come from PyPI into the virtual environment `build/venv`, which
+  `make venv` makes and every bench's post script, command bench and test runs in.
 - OpenVAF, which compiles the Verilog-A model, and Icarus Verilog (`iverilog`, `vvp`), which runs
   the logic's reset test.
 - The OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with Yosys and its
   built-in slang front end, OpenROAD and OpenSTA (`sta`).
-- matplotlib, only for `doc/plots.py`, which draws the datasheet's plots and is not run in CI.
+- matplotlib, only for `doc/plots.py`, which draws the datasheet's plots and is not run in CI
+  (`build/venv/bin/pip install matplotlib`).
 
 ## Commands
 
-    make              # the calibration logic's Verilator object, the core's GDS and the model's OSDI
-    make main         # one whole-IP transient at tt, no mismatch samples
+In a fresh clone, either of these works as the first command:
+
+    make main         # the virtual environment, the logic, the core's GDS, then one whole-IP transient at tt
+    bash .ci/run      # installs what it needs, then the whole check as CI runs it
+
+The other targets:
+
+    make              # the virtual environment, the logic's Verilator object, the core's GDS and the model's OSDI
     make check        # the project's own tests, the rule script, then `signoff run` on each configuration
     make tests        # the measurement, model and layout-rule tests alone
-    make rules        # LU.b and wide-metal spacing on the drawn core
+    make rules        # LU.b, wide-metal spacing and the tie bars' resistance to their pins on the drawn core
     make crossings    # outside CI: each bench at the crossings of the specification's ranges
     make drift        # outside CI: a code found at 27 C, held at -40 and 85 C
 

@@ -1,7 +1,7 @@
 # misfold: design failures
 
 Each failure met while designing, with its symptom, cause and fix (or that it is still open).
-All of it was run on 2026-12-25. A figure that names a `signoff` run (`signoff sim ...` or
+Items 1 to 34 were run on 2026-12-25, the later ones on 2026-12-26. A figure that names a `signoff` run (`signoff sim ...` or
 `.ci/run`) comes from that run on the committed benches. A figure that names none comes from a
 scratch ngspice deck run while the block was being designed, at the corner that the item
 names (an item that names no corner did not record it); those decks were not committed, and
@@ -335,3 +335,37 @@ are in the README's table of results.
     then agrees within 0.76 to 2.99 %, and the logic bench gives no wrong code of 70; with
     740 fF (the admittance's magnitude at the crossover) it gave 6, so the calibration's
     settling margin is modest (`signoff sim ... model` and `... logic`, 2026-12-25).
+
+## Compensated network and gain steps
+
+35. **The calibration read a creeping output.** Symptom: with the first compensated network
+    (Cr 5.07 pF, the trim capacitor 19.5 um square, a trial value left in the netlist) the
+    logic bench gave 6 wrong codes of 70, each one code too far, and needed more than its
+    5 minutes (`signoff sim ... logic --corner tt`). Cause: the feedback factor was not flat,
+    so after a trim step the output crept by a further 0.8 % over about 1 us (scratch deck at
+    tt: 33.33 mV 200 ns after a 32-code step, 33.60 mV at 2.1 us, the model and the extracted
+    core alike), and the comparator decides 150 ns after each code change. The feedback factor
+    read flat between 1 kHz and 1 MHz at 20.44 um, so that check was too coarse. Fix: the trim
+    capacitor set by that creep at tt, 20.7 um (Cr 5.15 pF): 0.1 % left, 0 wrong codes of 70.
+    cap_cmim's corners move Cr and the ladder but not the input pair's gate capacitance, which
+    leaves a creep of +0.8 to +1.0 % at ss and -0.7 to -1.2 % at ff (the same scratch deck).
+    The calibration can then end one code off at those corners, within the offset row's margin.
+    The logic bench's 70 cases each simulate the network's 28 switch and decoder devices now, so
+    its time limit went from 5 to 10 minutes.
+36. **`main` read the gain inside the input's doublet.** Symptom: gain 3.753 at tt, with the
+    step's settling to 0.1 % not reached by the end of the run (`signoff sim ... main --corner
+    tt`). Cause: the divider is balanced with the OTA's input capacitance on the Cr side, so the
+    signal path from the pins is Cr/Cf = 3.43 at high frequency and 4 at DC, with a 0.9 us
+    doublet between, and `main` read the gain 0.9 us after the step. A divider balanced for the
+    signal path instead leaves the same doublet in the loop, where a SAR converter's kick would
+    then decay with it (DR-25). Fix: `main` runs to 10.1 us and reads the gain 4.4 us after the
+    step (3.955 at tt), and `mainos`, which has no step, stops at 5.55 us. The datasheet gives the
+    step response.
+37. **The feedback factor fell at gains 8 and 16.** Symptom: against 1 kHz, the loop's feedback
+    factor was 1.9 % low at 1 MHz at gain 8 and 8.4 % low at gain 16, and the kick at gain 16
+    left 148 uV at 2 us (scratch deck and `signoff sim ... kick --corner tt`). Cause: each rhigh
+    unit carries about 7 fF of substrate capacitance at each end (scratch deck on one unit), and
+    the taps of the long segments collect 50 to 90 fF of it. Fix: a trim capacitor across each
+    of the last two segments (66 and 137 fF): -0.5 to +0.4 % at gain 16, -0.6 to -0.1 % at gain
+    8, and the gain-16 kick within 0.3 mV after 348 ns at tt.
+
