@@ -90,9 +90,10 @@ Ccmp cmp 0 5f
 .save v(done) v(sgn) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(on) v(op) v(clk) v(cmp) v(cmpen)
 .tran 1n {tstop} 0 2n
 
+* no run command: batch mode runs the .tran itself, and a run here would simulate the case
+* twice, the second time from the logic's state at the end of the first
 .control
 pre_osdi misfold_ota.osdi
 set num_threads=1
-run
 .endc
 .end

@@ -164,3 +164,120 @@ them.
        sign slip in the margin, a phase read at half the frequency and a nearest-grid-point
        crossover each failed three to five of the tests.
      - ``tests/run_tests.py`` (``make tests``)
+   * - DR-24
+     - Output noise of the IP as used, 1.006 mV rms differential at tt (about 7.4 effective
+       bits), set by Cf = 64 fF: each side's resistors give (G + 1) kT/Cf and the OTA's noise
+       fills the same band at a noise gain of about 9.
+     - serious
+     - Fixed. The network is a compensated divider: a cap_cmim across every Rf segment (1.5 pF
+       at gain 4) and Cr = 5.15 pF across Rin, balanced with the OTA's input capacitance and
+       the network's own parasitics on VN. The resistors' share is about 10 kT/Cf.
+     - the project's row noise_out (``noiseout.noise_out_uv``, at most 400 uV rms, every
+       corner and both Vref); the bench prints the rhigh units' own share beside it
+   * - DR-25
+     - Recovery from a full-scale SAR kick to 0.3 mV in 275 to 331 ns at ss_cold, set by
+       Rf Cf = 38 ns.
+     - serious
+     - Fixed with DR-24: the feedback factor is flat, so the kick decays with the loop. The
+       divider is balanced at tt by the output's creep after a trim step; cap_cmim's corners
+       leave about 1 % either way (design failures, item 35).
+     - the project's row kick_settle (``kick.kick_ns``, at most 250 ns, every corner and both
+       Vref, both signs)
+   * - DR-26
+     - The static CM level is set open loop by small replicas: -18.7 to +20.1 mV over 30
+       samples at tt; gain_swing below 3.90 in 6 of 30 samples at ss_hot, Vref 0.60.
+     - serious
+     - Still open. It belongs to the CMFB change, which is not built yet.
+     - the project's rows cm_static_mm and gain_swing_mm, once that change is built
+   * - DR-27
+     - No headroom at the top of the swing: the high output's PMOS cascode 38 mV into triode at
+       ss_hot, Vref 0.60; the DDA devices in triode at ff, 1.08 V, 85 C.
+     - serious
+     - Still open. It belongs to the CMFB change, which is not built yet.
+     - the project's row sat_margin, once that change is built
+   * - DR-28
+     - Each tie bar of the drawn core reached its trunk through one Via1 and one Via2, 6 to
+       11 Ohm, which moved the CM by 4.9 mV at tt where capacitance-only extraction cannot see
+       it.
+     - serious
+     - Fixed. Full-length Metal2 straps with Via1 rows, Metal3 plates, Metal4 stripes and via
+       arrays bring every bar that carries current within 0.187 Ohm of its pin at the kit's
+       maximum via resistance (design failures, item 40).
+     - the rule script (``make rules``, run by CI) holds the largest resistance from a bar to
+       its pin to 0.2 Ohm; ``tests/test_rules.py`` draws a bar on one Via1 and one Via2, which
+       must fail, and a Metal2 strip whose resistance is computed by hand
+   * - DR-29
+     - The boosters' local loops had 44.4 deg at ss_cold, crossing at 27 to 34 MHz.
+     - serious
+     - Fixed. The mirror pole moved from 35 to about 120 MHz (1u/2u), the inputs kept their W/L
+       at a quarter of the gate area, and a 2u/2u gate capacitor on GP and GN brings the
+       crossover to 24 to 38 MHz. The bench breaks each side alone and both sides together,
+       in phase and in antiphase, because one side broken with the other closed read 10 deg
+       high (design failures, item 38).
+     - the project's row booster_stability (``booster.pm_deg``, the least of the four breaks,
+       at least 45 deg, every corner)
+   * - DR-24 to DR-29, lesser
+     - XMBAP takes over the booster at ff_hot; XMRCN 18 mV into triode at ff_hot; XMP4 in
+       triode at every corner; each comparator decision kicks the outputs by 2.4 to 3.5 mV
+       differential and 10 to 15 mV CM; the trim range at ss_cold spreads 12.19 to 13.86 mV
+       over 30 samples; in the drawn core OP and ON couple unequally to VDD and XP and XN to
+       VBN, Metal3 trunks cross one device of a matched pair, the splitter sits off the cell's
+       axis without dummies, the pins have no pin shapes and the cell no boundary.
+     - minor
+     - Still open; the bias and layout items belong to the CMFB change, which redraws the core.
+       The comparator's kick now lands on the network's 1.5 pF as well as the load and decays
+       with the loop. The rows that these serve are met.
+     - rows cm_static, cm_settle, trim_range and offset_after_cal
+   * - DR-24 to DR-29, lesser (bench)
+     - ``cmloop`` omitted about 0.5 pF of the extracted core's internal capacitance.
+     - minor
+     - Fixed. ``cmloop`` breaks the CM loop inside a copy of the extracted core, moving only the
+       sense devices' gates to the break, so every extracted capacitor stays.
+     - row cm_stability (``cmloop.pm_deg``); ``tests/test_loopbreak.py``
+   * - DR-24 to DR-29, lesser (CI)
+     - On a fresh machine ``.ci/run``'s ``pip install`` is refused by a system Python that allows
+       installs only in a virtual environment, and ``make main`` needs scipy first.
+     - moderate
+     - Fixed. The Makefile makes ``build/venv`` with numpy and scipy, and every post script,
+       command bench and test runs in it; ``make main`` and ``.ci/run`` each work as the first
+       command in a clean clone.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - DR-30
+     - A low-resistance network leaves the single-stage OTA a loop gain of about 9.5.
+     - serious (plan)
+     - Not built that way: Rin stays 150 kOhm and Rf 600 kOhm at gain 4, and the gain steps
+       lengthen Rf at a fixed Rin, so the loop gain falls only at the higher gains.
+     - rows main_tt, main, gain_swing and the project's gain_steps (every step, every corner)
+   * - DR-31
+     - A degenerated DDA large enough for cm_swing misses cm_settle.
+     - serious (plan)
+     - Still open. It belongs to the CMFB change, which is not built yet.
+     - rows cm_settle, cm_stability and cm_swing once it is built
+   * - DR-32
+     - The network outside the choppers sets the chopped offset.
+     - serious (plan)
+     - Still open. The chopped mode is not built yet.
+     - the project's rows chop_offset and chop_drift once it is built
+   * - DR-33
+     - No resistive network meets a chopped noise row that includes it.
+     - moderate (plan)
+     - Still open. The chopped mode is not built yet.
+     - the project's row chop_noise once it is built
+   * - DR-34
+     - Thirty chopped transients break the CI budget.
+     - moderate (plan)
+     - Still open. The chopped mode is not built yet.
+     - the CI log's times once it is built
+   * - DR-35
+     - A booster that senses the folding node across the output chopper closes a positive loop.
+     - serious (plan)
+     - Still open. The chopped mode is not built yet.
+     - ``main`` in chopped mode once it is built
+   * - DR-30 to DR-35, lesser
+     - The rails' 0.5 Ohm draft bound moved a sink by 85 nA; whole-finger replicas gain area
+       only with current; chop_offset's draft limit sat near the simulator's tolerance.
+     - minor (plan)
+     - The rail bound is 0.2 Ohm (DR-28). The other two belong to the CMFB change and the
+       chopped mode, not built yet.
+     - the rule script; the CMFB change and the chopped mode once built
+

@@ -170,7 +170,7 @@ must then fail, and in the run above each did.
 
 | patch | slip | caught by |
 |---|---|---|
-| `fbnet_missing_unit.patch` | one Rf unit left out of the network's N side | main_tt |
+| `fbnet_missing_unit.patch` | one Rf unit left out of the network's N side below tap T4, so the N side has a gain near 3 at gain 4 | main_tt |
 | `ota_cascode_width.patch` | the OTA schematic's NMOS cascodes 3 um wide instead of 30 um, the core not redrawn (the model's parameters move) | model_ugb |
 | `layout_dummy_side.patch` | the core's end dummies drawn on the wrong strips | LVS of the drawn core |
 | `cal_bit_polarity.patch` | the SAR drops a bit on CMP alone, not on CMP differing from SGN | logic_bench |
@@ -226,8 +226,14 @@ crossings and drift records.
 
 ## Notes
 
-- The feedback network's resistors are large (Rin 150 kOhm). Rin alone adds about
-  50 nV/rtHz at the input (sqrt(4kT x 150 kOhm) at 300 K, by hand), and the noise row states
-  the OTA's own noise with the resistors excluded.
+- The feedback network's resistors are large (Rin 150 kOhm), because the single-stage OTA
+  needs them for its loop gain. Their thermal noise is held to about 10 kT/Cf at the output
+  by the network's capacitors; the specification's noise row states the OTA's own noise with
+  the resistors excluded, and the project's row noise_out the whole output noise.
+- The network is balanced for the loop, with the OTA's input capacitance counted on the Cr
+  side, so the signal path from the pins is Cr/Cf = 3.43 at high frequency and 4 at DC: a step
+  at the pins settles in two parts, the loop's few tens of nanoseconds and a 14 % part with a
+  0.9 us time constant. A kick at the outputs, which the divider sees through the loop, has no
+  such part. `main` reads its gain 4.4 us after its step.
 - The output common mode sags by up to 43.5 mV at full swing at ss_cold (row cm_swing in
   the run above, listed as not met). The ADC sees it as a common-mode shift of its input.

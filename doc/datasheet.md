@@ -1,12 +1,15 @@
 # misfold datasheet
 
 misfold is a fully differential driver for a SAR ADC on IHP SG13G2. It amplifies a small
-differential input by 4, holds its output common mode at your Vref, drives 1 pF per side, and
-nulls its own input offset at power-up with a 7-bit trim. You supply 1.08 to 1.32 V, a 10 uA
+differential input by 2, 4, 8 or 16, holds its output common mode at your Vref, drives 1 pF per
+side, recovers from the converter's sampling kick within a quarter of a microsecond, and nulls
+its own input offset at power-up with a 7-bit trim. You supply 1.08 to 1.32 V, a 10 uA
 reference current and a 10 MHz clock, and it runs from -40 to 85 C.
 
-Inside, a PMOS-input folded-cascode OTA with regulated NMOS cascodes closes a gain of 4 through
-an rhigh network (Rin 150 kOhm, Rf 600 kOhm, per side). Its CMFB senses both outputs with NMOS
+Inside, a PMOS-input folded-cascode OTA with regulated NMOS cascodes closes its gain through
+an rhigh network (Rin 150 kOhm per side, Rf 300 kOhm to 2.4 MOhm by the gain step). cap_cmim
+across Rin and across every segment of Rf makes the divider compensated, so the feedback factor
+is the same at every frequency and a kick decays with the loop alone. Its CMFB senses both outputs with NMOS
 differential-difference pairs and injects the correction straight into the folded branches,
 with no diode-connected device in that path. A StrongARM comparator and a successive-approximation
 search in SystemVerilog (`rtl/misfold_cal.sv`) set a sign-magnitude current DAC that trims the
@@ -15,12 +18,19 @@ OTA's folding nodes. The OTA and CMFB are drawn as one core (`doc/layout_core.pn
 ## Block diagram
 
 ```
-                      Cf                     Cf
-              +-------||-------+     +-------||-------+
-              |     Rf=4 u     |     |     Rf=4 u     |
- INP --Rin(1u)-+---/\/\/\/\----+     +---/\/\/\/\----+-- Rin(1u)-- INN
-               |               |     |               |
-               +-> VN  [misfold_core: OTA + CMFB]  VP <-+
+                  Cf ladder, a cap_cmim across each Rf segment (units of 150 kOhm)
+                 +--||--+  +--||--+  +---||---+  +---||---+
+                 | 3 pF |  | 3 pF |  | 1.57 pF|  | 0.89 pF|
+ OUTN = OP ------+--2u--+--+--2u--+--+---4u---+--+---8u---+
+                        T2        T4          T8          T16
+                        |         |           |           |     NMOS tap switches, one on
+                        +---------+-----------+-----------+--   (G1 G0 = 00 01 10 11)
+                                                             |
+ INP ----+---Rin 1u---+--------------------------------------+-- VN -> misfold_core
+         +----||------+      (P side the same: INN, VP, OUTP = ON)
+           Cr 5.15 pF
+
+                  VN, VP -> [misfold_core: OTA + CMFB]
                         OP   ON   XP XN  VBX
    OUTN (=OP) ----------+    |    ^  ^    ^        OUTP (=ON)
    1 pF (next stage)    |    |    |  |    |        1 pF (next stage)
@@ -30,7 +40,7 @@ OTA's folding nodes. The OTA and CMFB are drawn as one core (`doc/layout_core.pn
                  VBP VBPC VBN VBX VBT VBS VBD ------> [misfold_trimdac] -> XP / XN
 ```
 
-OUTP - OUTN = +4 (INP - INN).
+OUTP - OUTN = +G (INP - INN), with G = 2, 4, 8 or 16 set by G1 G0.
 
 ## Pins
 
@@ -39,13 +49,14 @@ misfold_amp, the analog macro (`spice/misfold_amp.spice`):
 | pin | direction | range | notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | |
-| INP, INN | input | common mode 0.20 V, 75 mV differential at full swing | source impedance up to 1 kOhm per side |
+| INP, INN | input | common mode 0.20 V, +-300 mV / G differential at full swing | source impedance up to 1 kOhm per side |
 | OUTP, OUTN | output | Vref +-150 mV each | 1 pF load per side |
 | VREF | input | 0.55 to 0.60 V | from a buffer of 1 kOhm or less |
 | IREF | input | 10 uA | flowing into the pin from a source tied to VDD |
 | CLK | input | 10 MHz logic | the comparator evaluates while CLK is low |
 | CMPEN | input | logic | comparator enable, changes on rising CLK edges |
 | SGN, M0 to M5 | input | logic | trim code, sign and magnitude |
+| G1, G0 | input | logic | gain step: 00, 01, 10, 11 for 2, 4, 8, 16 |
 | CMP | output | logic | comparator decision, held between evaluations |
 
 misfold_cal, the calibration logic (`rtl/misfold_cal.sv`, 82 cells of sg13g2_stdcell after synthesis, 1380 um2):

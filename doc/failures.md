@@ -369,3 +369,48 @@ are in the README's table of results.
     of the last two segments (66 and 137 fF): -0.5 to +0.4 % at gain 16, -0.6 to -0.1 % at gain
     8, and the gain-16 kick within 0.3 mV after 348 ns at tt.
 
+## Boosters and the drawn core's supply
+
+38. **The boosters' local loops had 36 to 55 deg of margin.** Symptom (DR-29): with each loop
+    broken at its cascode's gates inside the extracted core, the P side alone read 47.3 deg at
+    ss_cold, and both sides broken together in phase 36.5 deg (ff_cold 39.3, crossovers 26 to
+    47 MHz); the in-phase mode made the CM ring after a start from 0 V (+23 mV at 40 ns at
+    ss_cold). Cause: the mirror pole at BDP sat at 35 MHz (a 26 uS diode on 117 fF, most of it
+    the two 2u/4u gates), and the 8u/2u inputs put 108 fF of gate on XP. The two boosters couple
+    through the outputs, the CMFB and the network, so one side broken with the other closed
+    reads about 10 deg high. Attempts, on scratch copies of the extraction at ss_cold: (1) a
+    capacitor on GP alone, 50 to 200 fF, gave 50.6 to 62.5 deg one-sided by slowing the booster,
+    with the slow mirror pole left in place, not adopted; (2) the P side alone with a 1u/2u
+    mirror and 2u/1u input fingers read 72.8 deg, but 55.5 deg in phase once both sides had it;
+    (3) inputs 4u/1u (the same W/L, so the same Vgs and gm) and the mirror 1u/2u (pole near
+    120 MHz): least in-phase margin 55.4 deg, dc_gain at ss_hot, Vref 0.60, from 61.71 to 61.52
+    dB; (4) as (3) with a 2u/2u NMOS gate capacitor on GP and GN (42 to 45 fF): crossovers 24
+    to 38 MHz and at least 62.3 deg in any of the four breaks (`signoff sim ... booster`). (4) is
+    adopted; with it cm_settle at ss_cold from 0 V fell from 93.5 to 57 ns. The bias block's
+    booster copy was resized to match.
+39. **A gate capacitor in the booster row raised its supply bar to 0.255 Ohm.** Cause: named
+    XMBC..., the capacitors were placed between the pull-down and the mirror in the row, which
+    moved the current-carrying strips away from the bar's vias. Fix: named XMCG..., they sit at
+    the row's end: 0.142 Ohm.
+40. **The supply bars were 6 to 11 Ohm from their pins.** Symptom (DR-28): every bar reached its
+    trunk through one Via1 and one Via2. Attempts: Metal2 straps with via arrays on Metal1 to
+    Metal3 alone reached about 0.9 Ohm at best, because each supply's rows span 90 to 130 um from
+    one pin, the signal trunks fill the middle 30 um of Metal3, and a bar joined by two to four
+    strips has a floor of its own (0.25 to 0.38 Ohm on a 1.6 um bar). Fix: bars 1.6 um tall with
+    a full-length Metal2 strap and four rows of Via1, the three sparse bars 6 um tall, Metal3
+    plates down both sides, Metal4 stripes over each supply's rows with Via3 arrays, and the pin
+    labels on the plates: at most 0.187 Ohm at the kit's maximum via resistance (`make rules`).
+    The cost: the core is 26 um taller (69.6 x 219.6 um) and the signal nets carry 5 to 19 fF more
+    wiring capacitance (OP 29.8 to 45.6 fF, XN 45.9 to 64.5 fF), and the supply Metal3 sits
+    exactly at the 0.24 um spacing rule beside the signal trunks.
+
+## Calibration logic's bench
+
+41. **The logic bench simulated every case twice.** Symptom: in the first `.ci/run` of this
+    change the planted logic fault was not caught, because the bench stopped on case 53 with two
+    different values of t_done in one log (4.00167 and 4.00151 us). Cause: the deck's `.control`
+    held a `run` command, and ngspice in batch mode runs the netlist's `.tran` as well, so each
+    case ran twice, the second time from the logic's state at the end of the first; with the
+    correct logic both runs had always agreed. Fix: no `run` in the deck: one simulation a case,
+    and the bench takes half the time.
+
