@@ -12,9 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import extract, modelfit, rawfile, report  # noqa: E402
+from measure.loopbreak import flatten  # noqa: E402
 from measure.ol import read_open_loop  # noqa: E402
 
-INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
 ERROR = re.compile(r"^\s*(Error|.*simulation\(s\) aborted)", re.I | re.M)
 
 # the model's parameters, in the order of the .model line
@@ -28,21 +28,6 @@ SOURCE_OHMS = 1e3
 
 class SimulationFailed(extract.MeasureError):
     """An ngspice run that stopped, or wrote an error."""
-
-
-def flatten(path):
-    """The deck's lines, with $ROOT/benches fragments pasted in and the cells' own netlists dropped."""
-    lines = []
-    with open(path) as f:
-        for line in f:
-            found = INCLUDE.match(line)
-            if not found:
-                lines.append(line.rstrip("\n"))
-            elif found.group(1).startswith("spice/"):
-                continue
-            else:
-                lines += flatten(os.path.join(ROOT, found.group(1)))
-    return lines
 
 
 def stage(deck, folder):

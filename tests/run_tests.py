@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Measurement tests"""
 import os
-import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -12,21 +10,10 @@ from scipy import optimize
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import extract, rawfile  # noqa: E402
+from tests import harness  # noqa: E402
+from tests.harness import check, expect, near, run_deck, run_post  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases")
 OUT = os.path.join(ROOT, "build", "tests", "measure")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-
-results = []
-
-
-def check(name, passed, detail=""):
-    results.append(bool(passed))
-    print(f"{'PASS' if passed else 'FAIL'} {name}" + (f": {detail}" if detail else ""), flush=True)
-
-
-def near(value, want, tolerance):
-    return value is not None and abs(value - want) <= tolerance
 
 
 def raises(function, *args, **kwargs):
@@ -36,55 +23,6 @@ def raises(function, *args, **kwargs):
     except (rawfile.RawFileError, extract.MeasureError) as error:
         return str(error)
     return None
-
-
-def run_deck(name, case, edits=()):
-    """Run a case deck, with text edits, in its own folder; return the folder and whether it ran clean."""
-    folder = os.path.join(OUT, name)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(CASES, case)) as f:
-        text = f.read()
-    for old, new in edits:
-        if old not in text:
-            raise RuntimeError(f"{old!r} is not in {case}")
-        text = text.replace(old, new)
-    text = text.replace("../../benches/", os.path.join(ROOT, "benches") + "/")
-    deck = os.path.join(folder, "deck.sp")
-    with open(deck, "w") as f:
-        f.write(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                              timeout=300)
-    except subprocess.TimeoutExpired:
-        return folder, False
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "ngspice.log"), "w") as f:
-        f.write(log)
-    return folder, done.returncode == 0 and not re.search(r"^\s*Error", log, re.M)
-
-
-def run_post(folder, module, *args):
-    """Run a post script on a folder; return its figures, exit status and output."""
-    done = subprocess.run([sys.executable, "-m", f"measure.{module}", *args, folder], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures, done.returncode, done.stdout + done.stderr
-
-
-def expect(name, figures, want, ran=True, status=0, got=0, absent=()):
-    """Check a post script's figures against want {figure: (value, tolerance)}, its exit status and
-    the figures that must be absent."""
-    wrong = [n for n, (value, tolerance) in want.items() if not near(figures.get(n), value, tolerance)]
-    present = [n for n in absent if n in figures]
-    detail = ", ".join(f"{n} {figures.get(n)}" for n in list(want) + list(absent))
-    if not ran:
-        detail = "ngspice failed; " + detail
-    check(name, ran and got == status and not wrong and not present, f"exit {got}; {detail}")
 
 
 # raw file reader
@@ -406,22 +344,8 @@ def missing_input_cases():
 
 
 def main():
-    if shutil.which("ngspice") is None:
-        print("FAIL ngspice is not on PATH")
-        print("0 passed, 1 failed")
-        return 1
-    os.makedirs(OUT, exist_ok=True)
-    for group in (reader_cases, waveform_cases, ac_cases, worse_cases, trim_cases, cmstep_cases, tian_cases,
-                  cmdc_cases, trim_deck_cases, main_cases, missing_input_cases):
-        print(f"== {group.__name__.replace('_cases', '').replace('_', ' ')}", flush=True)
-        try:
-            group()
-        except Exception as error:
-            check(f"{group.__name__} ran to its end", False, f"{type(error).__name__}: {error}")
-    passed = sum(results)
-    failed = len(results) - passed
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return harness.main("measure", (reader_cases, waveform_cases, ac_cases, worse_cases, trim_cases, cmstep_cases,
+                                    tian_cases, cmdc_cases, trim_deck_cases, main_cases, missing_input_cases))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Loop-break tests"""
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -13,23 +10,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import loop, loopbreak, rawfile  # noqa: E402
 from measure.loopbreak import Break, LoopBreakError  # noqa: E402
+from tests import harness  # noqa: E402
+from tests.harness import CASES, check, run_deck, run_post  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases")
-OUT = os.path.join(ROOT, "build", "tests", "loopbreak")
 SCHEMATIC = os.path.join(CASES, "loopbreak_schematic.spice")
 EXTRACTED = os.path.join(CASES, "loopbreak_extracted.spice")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-
 BREAKS = [Break("BRKP", "INP", ("xs_s", "xs_sa"), "sg13_lv_nmos", SCHEMATIC, "XMSA"),
           Break("BRKN", "INN", ("xs_sb", "xs_s"), "sg13_lv_nmos", SCHEMATIC, "XMSB")]
-
-results = []
-
-
-def check(name, passed, detail=""):
-    results.append(bool(passed))
-    print(f"{'PASS' if passed else 'FAIL'} {name}" + (f": {detail}" if detail else ""), flush=True)
-
 
 def refusal(function, *args, **kwargs):
     """The message of the LoopBreakError that function raises, or None."""
@@ -47,7 +34,7 @@ def extracted():
 
 def variant(name, text):
     """Write an edited copy of a case file and return its path."""
-    path = os.path.join(OUT, name)
+    path = os.path.join(harness.out, name)
     with open(path, "w") as f:
         f.write(text)
     return path
@@ -113,22 +100,6 @@ def copy_cases():
 
 # Tian's method on one break
 
-def run_deck(name, case, edits=()):
-    folder = os.path.join(OUT, name)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(CASES, case)) as f:
-        text = f.read()
-    for old, new in edits:
-        text = text.replace(old, new)
-    text = text.replace("../../benches/", os.path.join(ROOT, "benches") + "/")
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    return folder, done.returncode == 0 and not re.search(r"^\s*Error", log, re.M)
-
-
 def single_ended_cases():
     # compute the known loop's figures
     f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
@@ -146,14 +117,12 @@ def single_ended_cases():
     check("single-ended deck runs", ok, folder)
     if not ok:
         return
-    done = subprocess.run([sys.executable, "-m", "measure.loop", "se", folder], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, done.stdout.splitlines()) if m}
-    passed = (done.returncode == 0 and abs(figures.get("loop_gain", 0) - low) < 1e-3 * low
+    figures, status, _ = run_post(folder, "loop", "se")
+    passed = (status == 0 and abs(figures.get("loop_gain", 0) - low) < 1e-3 * low
               and abs(figures.get("ugf_mhz", 0) - crossover) < 0.005 * crossover
               and abs(figures.get("pm_deg", 0) - margin) < 0.5)
     check(f"se post: loop gain {low:.1f}, crossover {crossover:.4f} MHz, margin {margin:.2f} deg", passed,
-          f"exit {done.returncode}; {figures}")
+          f"exit {status}; {figures}")
 
     # read a file of two breaks, which se refuses
     folder, ok = run_deck("tian_two", "tian_two_pole.sp")
@@ -166,20 +135,7 @@ def single_ended_cases():
 
 
 def main():
-    if shutil.which("ngspice") is None:
-        print("FAIL ngspice is not on PATH")
-        print("0 passed, 1 failed")
-        return 1
-    os.makedirs(OUT, exist_ok=True)
-    for group in (copy_cases, single_ended_cases):
-        print(f"== {group.__name__.replace('_cases', '').replace('_', ' ')}", flush=True)
-        try:
-            group()
-        except Exception as error:
-            check(f"{group.__name__} ran to its end", False, f"{type(error).__name__}: {error}")
-    passed = sum(results)
-    print(f"{passed} passed, {len(results) - passed} failed")
-    return 0 if passed == len(results) else 1
+    return harness.main("loopbreak", (copy_cases, single_ended_cases))
 
 
 if __name__ == "__main__":
