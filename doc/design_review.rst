@@ -119,8 +119,9 @@ them.
      - Cf does not cancel the input pole; the DM loop crosses near 10 MHz and the step
        settles to 0.1 % in 178 ns.
      - moderate
-     - Re-tuned by a sweep: 64 fF, which holds the DM margin at ff_hot with the new booster;
-       a larger Cf raises the crossover but leaves a slow doublet (design failures, item 27).
+     - Re-tuned by a sweep to 64 fF at first (design failures, item 27), and since replaced by
+       the compensated network of DR-24, whose feedback factor is flat: the DM loop crosses at
+       10.8 to 17.9 MHz with 100 deg or more.
      - ``dmloop`` prints ``ugf_mhz``; ``main`` prints ``settle_step_ns``
    * - DR-14 to DR-18, lesser
      - The VBS leg's PMOS is in triode at ss_cold (1.41 instead of 2 uA); the folding sinks
@@ -152,7 +153,7 @@ them.
        schematics with the outputs held (transfer sweep, output and CM sweeps, output and
        input admittances, transconductance against frequency, two trim codes), none of them the
        open-loop curve, and compares the model's crossover with the extracted core's ``ol``
-       run at the same corner: 0.76 to 2.99 %.
+       run at the same corner: 0.03 to 1.88 % on the core as drawn now.
      - ``model.ugb_err_pct`` at every corner; the planted fault
        ``tests/faults/ota_cascode_width.patch`` (the schematic's cascodes a tenth as wide)
        must fail it

@@ -103,65 +103,86 @@ temperature change.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/misfold.toml` and
-`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit 7a161e5,
-2026-12-25 (verdicts SIGNOFF OPEN for the IP, all that failed being on the pending list, and
-SIGNOFF PASS for the drawn core; 12 min 27 s in all, with an empty HOME). The datasheet
-(`doc/datasheet.md`) takes its table and plots from the same run. The OTA and CMFB are simulated as the drawn
-core, extracted (capacitance only); the bias block, trim DAC, comparator and network are
-their schematics, which is why signoff prints "on the schematic" beside each row. cmloop
-breaks the CM loop between the OTA's and the CMFB's schematics, with the extracted core's
-wiring capacitance added by hand. The model bench takes the model's parameters from the OTA
-and CMFB schematics (with the same wiring capacitance) and compares the model with the
-extracted core; the logic and flow rows have no analog corner. The corners are the specification's (tt; ss at 1.08 V,
--40 and 85 C; ff at 1.32 V, -40 and 85 C). Rows with Vref run at 0.55 and 0.60 V, cm_settle
-from both rails, and the offset rows over 30 fixed-seed mismatch samples at tt. gain_swing,
-bias_settle, cal_source_offset and cm_swing are the project's own rows; offset_before_trim,
-noise and hd3 are stretch rows, which gate nothing.
+`signoff run signoff/misfold_core.toml` inside `.ci/run` on a clean clone of commit a40bc23,
+2026-12-26 (verdicts SIGNOFF OPEN for the IP, all that failed being on the pending list, and
+SIGNOFF PASS for the drawn core; 23 min 45 s in all, with an empty HOME). The datasheet
+(`doc/datasheet.md`) takes its tables and plots from the same run. The OTA and CMFB are
+simulated as the drawn core, extracted (capacitance only); the bias block, trim DAC, comparator
+and network are their schematics, which is why signoff prints "on the schematic" beside each
+row. cmloop and booster break their loops inside a copy of the extracted core, by moving only
+the gates of the sense devices or of the cascodes to the break. The model bench takes the
+model's parameters from the OTA and CMFB schematics (with the drawn core's wiring capacitance
+on its ports) and compares the model with the extracted core; the logic and flow rows have no
+analog corner. The corners are the specification's (tt; ss at 1.08 V, -40 and 85 C; ff at
+1.32 V, -40 and 85 C). Rows with Vref run at 0.55 and 0.60 V, cm_settle from both rails, the
+offset rows over 30 fixed-seed mismatch samples at tt, and every row at gain 4 except the two
+that name the steps. gain_swing, bias_settle, cal_source_offset, cm_swing, booster_stability,
+noise_out, kick_settle, gain_steps and dm_stability_steps are the project's own rows;
+offset_before_trim, noise and hd3 are stretch rows, which gate nothing.
 
 | row | limit | at tt | over the corners: least to greatest (worst at) | netlist | status |
 |---|---|---|---|---|---|
-| dc_gain | >= 60 dB | 67.89 (Vref 0.55), 67.26 (0.60) | 61.71 to 70.73 (ss_hot, Vref 0.60) | extracted core | met |
-| core_dc_gain | >= 60 dB | 67.89 (Vref 0.55), 67.26 (0.60) | 61.71 to 70.73 (ss_hot, Vref 0.60) | extracted core alone | met |
-| ugb | >= 40 MHz | 89.1 (Vref 0.55), 88.9 (0.60) | 77.0 to 101.9 (ss_hot, Vref 0.60) | extracted core | met |
-| cm_settle | <= 100 ns | 75.6 / 74.9 from 0 V, 72.1 / 73.7 from VDD (Vref 0.55 / 0.60) | 65.6 to 93.5 (ss_cold, from 0 V, Vref 0.55) | extracted core | met |
-| cm_static | <= 3 mV | 1.06 (Vref 0.55), 1.21 (0.60) | 0.83 to 2.07 (ff_hot, Vref 0.60) | extracted core | met |
-| offset_after_cal | <= 3 mV | 0.063 to 1.563 over the 30 samples | the samples at tt | extracted core | met |
+| dc_gain | >= 60 dB | 67.48 (Vref 0.55), 66.90 (0.60) | 61.52 to 70.23 (ss_hot, Vref 0.60) | extracted core | met |
+| core_dc_gain | >= 60 dB | 67.48 (Vref 0.55), 66.90 (0.60) | 61.52 to 70.23 (ss_hot, Vref 0.60) | extracted core alone | met |
+| ugb | >= 40 MHz | 97.2 (Vref 0.55), 97.0 (0.60) | 80.5 to 118.6 (ss_hot, Vref 0.60) | extracted core | met |
+| cm_settle | <= 100 ns | 43.5 / 51.4 from 0 V, 75.6 / 77.5 from VDD (Vref 0.55 / 0.60) | 39.5 to 93.3 (ff_hot, from VDD, Vref 0.60) | extracted core | met |
+| cm_static | <= 3 mV | 1.07 (Vref 0.55), 1.22 (0.60) | 0.84 to 2.08 (ff_hot, Vref 0.60) | extracted core | met |
+| offset_after_cal | <= 3 mV | 0.014 to 1.767 over the 30 samples | the samples at tt | extracted core | met |
 | cal_time | <= 10 us | 3.771 | 3.771 at every corner | extracted core | met |
-| supply_current | <= 450 uA | 442.4 | tt only | extracted core | met |
-| trim_step | <= 0.4 mV | 0.265 | 0.204 to 0.314 (ff_hot) | extracted core | met |
-| trim_range | >= 12 mV | 16.58 | 12.80 to 19.66 (ss_cold) | extracted core | met |
-| main_tt | 3.90 to 4.10 V/V | 3.958 | tt only | extracted core | met |
-| main | 3.90 to 4.10 V/V | 3.958 | 3.937 to 3.968 (ff_hot) | extracted core | met |
-| dm_stability | >= 60 deg | 74.6 | 65.6 to 81.1 (ff_hot) | extracted core | met |
-| cm_stability | >= 45 deg | 76.4 | 74.8 to 78.8 (ff_hot) | schematic OTA and CMFB | met |
-| gain_swing | 3.90 to 4.10 V/V | 3.958 (both Vref) | 3.927 to 3.971 (ss_hot, Vref 0.60) | extracted core | met |
-| bias_settle | <= 1 % | 0.0016 | 0.0016 to 0.0054 (ss_hot) | extracted core | met |
-| cal_source_offset | <= 3 mV | 0.112 to 0.189 (-10 to +10 mV at the source) | 0.112 to 0.339 (ss_cold, -10 mV) | extracted core | met |
-| cm_swing | <= 3 mV | 23.46 (Vref 0.55), 22.93 (0.60) | 11.61 to 43.47 (ss_cold, Vref 0.55) | extracted core | missed, pending |
-| model_ugb | <= 15 % | 1.07 | 0.76 to 2.99 (ss_hot) | model against the extracted core | met |
+| supply_current | <= 450 uA | 442.5 | tt only | extracted core | met |
+| trim_step | <= 0.4 mV | 0.265 | 0.204 to 0.315 (ff_hot) | extracted core | met |
+| trim_range | >= 12 mV | 16.58 | 12.80 to 19.70 (ss_cold) | extracted core | met |
+| main_tt | 3.90 to 4.10 V/V | 3.954 | tt only | extracted core | met |
+| main | 3.90 to 4.10 V/V | 3.954 | 3.937 to 3.960 (ff_hot) | extracted core | met |
+| dm_stability | >= 60 deg | 102.7 | 100.2 to 105.3 (ff_hot) | extracted core | met |
+| cm_stability | >= 45 deg | 84.9 | 83.8 to 86.2 (ff_hot) | extracted core | met |
+| gain_swing | 3.90 to 4.10 V/V | 3.959 (Vref 0.55), 3.958 (0.60) | 3.928 to 3.971 (ss_hot, Vref 0.60) | extracted core | met |
+| bias_settle | <= 1 % | 0.0021 | 0.0021 to 0.0062 (ss_cold) | extracted core | met |
+| cal_source_offset | <= 3 mV | 0.095 to 0.184 (-10 to +10 mV at the source) | 0.047 to 0.184 (tt, +5 mV) | extracted core | met |
+| booster_stability | >= 45 deg | 64.4 | 62.5 to 67.5 (ff_cold) | extracted core | met |
+| noise_out | <= 400 uV rms | 330.5 (Vref 0.55), 330.1 (0.60) | 281.4 to 375.2 (ff_hot, Vref 0.55) | extracted core | met |
+| kick_settle | <= 250 ns | 132.7 (Vref 0.55), 132.6 (0.60) | 102.0 to 167.2 (ss_hot, Vref 0.55) | extracted core | met |
+| gain_steps | <= 2.5 % | 1.10, 1.04, 1.14, 1.44 (gains 2, 4, 8, 16) | 0.76 to 1.98 (ss_hot, gain 16) | extracted core | met |
+| dm_stability_steps | >= 60 deg | 104.3, 102.7, 100.1, 98.1 (gains 2, 4, 8, 16) | 96.6 to 107.0 (ff_hot, gain 16) | extracted core | met |
+| cm_swing | <= 3 mV | 23.49 (Vref 0.55), 22.97 (0.60) | 11.65 to 43.49 (ss_cold, Vref 0.55) | extracted core | missed, pending |
+| model_ugb | <= 15 % | 0.06 | 0.03 to 1.88 (ff_cold) | model against the extracted core | met |
 | logic_bench | <= 0 | 0 of 70 offsets | no corner (RTL) | RTL under d_cosim, model | met |
 | logic_reset | <= 0 | 0 | no corner (RTL) | RTL in Icarus | met |
 | flow_route | <= 0 | 0 | the flow's own run | routed | met |
 | flow_setup_slow, flow_setup_fast | >= 0 ns | | 3.328, 3.971 | routed, OpenSTA, 5 % derate | met |
 | flow_hold_slow, flow_hold_fast | >= 0 ns | | 0.542, 0.197 | routed, OpenSTA, 5 % derate | met |
-| offset_before_trim | <= 12 mV (stretch) | 0.246 to 2.888 over the 30 samples | the samples at tt | extracted core | met (stretch) |
-| noise | <= 20 nV/rtHz (stretch) | 26.57 | 22.18 to 30.34 (ss_hot) | extracted core | missed (stretch) |
-| hd3 | <= -60 dBc (stretch) | -103.7 | -142.99 to -74.64 (ss_hot) | model | met (stretch) |
+| offset_before_trim | <= 12 mV (stretch) | 0.089 to 3.017 over the 30 samples | the samples at tt | extracted core | met (stretch) |
+| noise | <= 20 nV/rtHz (stretch) | 26.88 | 22.50 to 30.66 (ss_hot) | extracted core | missed (stretch) |
+| hd3 | <= -60 dBc (stretch) | -103.5 | -142.9 to -74.6 (ss_hot) | model | met (stretch) |
+
+### Gain steps
+
+| G1 G0 | gain | Rin | Rf | Cf | Cr | full-scale input (differential) | output noise, tt (worst) | kick to 0.3 mV, tt (worst) |
+|---|---|---|---|---|---|---|---|---|
+| 00 | 2 | 150 kOhm | 300 kOhm | 3.0 pF | 5.15 pF | +-150 mV | 217 uV (246, ff_hot) | 97 ns (122, ss_hot) |
+| 01 | 4 | 150 kOhm | 600 kOhm | 1.5 pF | 5.15 pF | +-75 mV | 330 uV (375, ff_hot) | 133 ns (167, ss_hot) |
+| 10 | 8 | 150 kOhm | 1.2 MOhm | 0.77 pF | 5.15 pF | +-37.5 mV | 547 uV (618, ff_hot) | 201 ns (262, ss_hot) |
+| 11 | 16 | 150 kOhm | 2.4 MOhm | 0.41 pF | 5.15 pF | +-18.75 mV | 945 uV (1063, ff_hot) | 350 ns (518, ss_hot) |
+
+Noise is the differential output noise from 1 Hz to 1 GHz at Vref 0.55 V, and the kick is the
+recovery from a 1 pF hold capacitor per side at the opposite full scale; only gain 4 is held
+to a limit (noise_out, kick_settle), the other steps are printed by the same benches
+(`noiseout.noise_gN_uv`, `kick.kick_gN_ns`).
 
 The same run prints these figures, which no row holds:
 
 | figure | at tt | over the corners (worst at) |
 |---|---|---|
-| step settling to 0.1 %, 50 mV at the pins (`main.settle_step_ns`) | 197 ns | 158 to 305 ns (ss_cold) |
-| DM loop crossover (`dmloop.ugf_mhz`) | 10.9 MHz | 9.95 to 12.2 MHz |
-| DM loop gain at 10 Hz (`dmloop.loop_gain`) | 112.6 | 77.3 to 144.4 (ff_hot) |
-| CM loop crossover (`cmloop.ugf_mhz`) | 41.3 MHz | 32.4 to 56.1 MHz (ss_hot) |
-| CM error at the CM loop's operating point (`cmloop.cm_op_err_mv`) | -1.06 mV | -0.83 to -1.76 mV (ff_hot) |
-| comparator's last decision after CLK falls (`main.cmp_last_ns`) | 1.65 ns | 1.11 to 2.46 ns (ss_hot) |
+| step settling to 1 % and 0.1 %, 50 mV at the pins (`main.settle_step_1pct_ns`, `main.settle_step_ns`) | 2267 and 3807 ns | 1386 to 3073 and 2584 to 4235 ns (ss_cold) |
+| DM loop crossover (`dmloop.ugf_mhz`) | 13.6 MHz | 10.8 to 17.9 MHz |
+| DM loop gain at 10 Hz (`dmloop.loop_gain`) | 111.3 | 76.6 to 142.2 (ff_hot) |
+| CM loop crossover (`cmloop.ugf_mhz`) | 24.9 MHz | 19.1 to 33.5 MHz (ss_hot) |
+| CM error at the CM loop's operating point (`cmloop.cm_op_err_mv`) | -1.07 mV | -0.84 to -1.77 mV (ff_hot) |
+| boosters' crossover, both sides in phase and in antiphase (`booster.ugf_cm_mhz`, `booster.ugf_dm_mhz`) | 26.0 and 33.9 MHz | 24.2 to 27.9 and 31.6 to 37.8 MHz |
+| current that the source sinks per pin at 0.20 V (`cmdc.source_sink_ua`) | 0.46 uA (Vref 0.55), 0.53 (0.60) | 0.32 to 0.81 uA (ff_hot, Vref 0.60) |
+| comparator's last decision after CLK falls (`main.cmp_last_ns`) | 1.64 ns | 1.11 to 2.43 ns (ss_hot) |
 
-The row not met and the stretch row missed are in `signoff/pending`, each with its reason;
-the design targets missed are in the datasheet's section on design margins. The crossings of the specification's ranges and the drift of a held code
-are recorded in `doc/` (`make crossings`, `make drift`, outside CI).
+The step's slow settling is the input's doublet (see the notes below), not the loop's.
 
 ## Planted faults
 
@@ -214,9 +235,10 @@ The other targets:
 
 ## Files
 
-`spice/` blocks, `benches/` ngspice decks, the fragments they share and the three command
-benches (`model.py`, `logic.py` with their decks), `measure/` the Python scripts that read each
-deck's raw file and print its figures (each bench's `post`), `model/` the Verilog-A model,
+`spice/` blocks, `benches/` ngspice decks, the fragments they share and the command benches
+(`model.py`, `logic.py`, `cmloop.py`, `booster.py` with their decks), `measure/` the Python
+scripts that read each deck's raw file and print its figures (each bench's `post`), and
+`loopbreak.py`, which copies the extracted core with a loop broken for `cmloop` and `booster`, `model/` the Verilog-A model,
 `rtl/` SystemVerilog, `flow/` the OpenROAD flow's configuration and its script, `layout/` the
 core's drawing script and the rule script, `signoff/` configurations, locked limits' copies and
 `pending`, `crossings/` the crossings and drift configuration and scripts, `tests/` the
