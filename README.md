@@ -57,7 +57,7 @@ misfold_amp, the analog IP:
 | pin | direction | domain | range |
 |---|---|---|---|
 | VDD, VSS | supply | | 1.08 to 1.32 V |
-| INP, INN | input | analog | common mode 0.20 V, 75 mV differential at full swing |
+| INP, INN | input | analog | common mode 0.20 V, 300 mV / G differential at full swing (75 mV at gain 4) |
 | OUTP, OUTN | output | analog | Vref +-150 mV each, 1 pF load each |
 | VREF | input | analog | 0.55 to 0.60 V, from a buffer of 1 kOhm or less |
 | IREF | input | analog | 10 uA flowing into the pin from a source tied to VDD |
@@ -80,7 +80,8 @@ misfold_cal, the calibration logic (rtl/misfold_cal.sv):
 | done | output | the code is final, 38 clocks (3.8 us) after en rises |
 
 The logic waits 24 clocks for the biases, then takes the sign and six magnitude bits at two
-clocks each. Hold both inputs at the source common mode until done rises. The trim DAC's unit
+clocks each. Hold both inputs at the source common mode until done rises, and calibrate at the
+gain step that you use. The trim DAC's unit
 current is fixed by IREF while the input pair's gm follows temperature, so a code found at
 one temperature drifts at another (`make drift` records how far): calibrate again after a
 temperature change.
@@ -95,7 +96,7 @@ temperature change.
 | misfold_bias | spice/misfold_bias.spice | every bias from IREF, replicas that hold the CM balance, VBX |
 | misfold_trimdac | spice/misfold_trimdac.spice | sign + 6 bits, CM-neutral half cells, own switch drivers (typed out by spice/gen_trimdac.py) |
 | misfold_cmp | spice/misfold_cmp.spice | StrongARM and a NOR SR latch held reset while CMPEN is low |
-| misfold_fbnet | spice/misfold_fbnet.spice | rhigh units, Rin 1 and an Rf ladder of 2, 2, 4 and 8 with a cap_cmim segment across each and Cr across Rin; NMOS tap switches and their CMOS decoder |
+| misfold_fbnet | spice/misfold_fbnet.spice | rhigh units, Rin 1 and an Rf ladder of 2, 2, 4 and 8 with cap_cmim across each segment and Cr across Rin; NMOS tap switches and their CMOS decoder |
 | misfold_amp | spice/misfold_amp.spice | the whole analog IP |
 | misfold_cal | rtl/misfold_cal.sv | the SAR calibration; rtl/misfold_cal_cosim.sv wraps it for d_cosim |
 | misfold_ota_model | model/misfold_ota.va | Verilog-A model of the core and its trim input, fitted at each corner by the model bench |

@@ -141,7 +141,8 @@ input's doublet described below.
 
 G1 G0 selects the gain. Rin is one 150 kOhm rhigh unit per side, and Rf is the ladder of units
 from the output to the selected tap, which an NMOS switch joins to the OTA's input. The switch
-carries the feedback current; its 0.16 to 0.18 kOhm (tt and ss_cold) is below 0.06 % of the
+carries the feedback current; its 0.16 to 0.18 kOhm (an operating point of a scratch deck at
+tt and ss_cold, at gain 2 and full scale, not a CI bench) is below 0.06 % of the
 smallest Rf. A cap_cmim across each segment of the ladder, and Cr across Rin, give every
 segment and Rin with all of VN's capacitance the same 0.9 us time constant, so the feedback
 factor Rin / (Rin + Rf) holds at every frequency and at every step.
@@ -168,15 +169,17 @@ per pin, 0.46 uA at tt with Vref 0.55 (0.32 to 0.81 uA over the corners and both
 ff_hot, Vref 0.60). At gains 2, 8 and 16 it scales with 1/(Rin + Rf), to 1.67, 0.56 and 0.29
 times that at gain 4.
 
-The divider is balanced for the loop, with the OTA's input capacitance (0.55 pF with its wiring)
-counted on the Cr side. The signal path from the pins is then Cr/Cf, 3.43 at high frequency
+The divider is balanced for the loop, with the OTA's input capacitance (525 fF from the model
+bench's admittance at tt, and 22 fF of the drawn core's wiring on each input) counted on the
+Cr side. The signal path from the pins is then Cr/Cf, 3.43 at high frequency
 against 4 at DC, with a 0.9 us doublet between: a step at the pins settles in two parts, the
 loop's tens of nanoseconds and a 14 % part with a 0.9 us time constant. For your ECG or PPG
-signal this is a 14 % rise in gain only above about 180 kHz; if you switch channels in front
-of the driver, allow about 4 us per channel for 0.1 %. A kick at the outputs, as the converter
+signal this is a 14 % fall in gain only above about 180 kHz; if you switch channels in front
+of the driver, allow up to 4.2 us per channel for 0.1 % (`main.settle_step_ns`, ss_cold). A kick at the outputs, as the converter
 samples, does not see the doublet. cap_cmim's corners move Cr and the ladder together but not
 the gate capacitance, which leaves about 1 % of the feedback factor in the 0.9 us doublet at
-the ss and ff corners, and a trim step's output creeps by that much over about a microsecond.
+the ss and ff corners: a trim step's output creeps by +0.8 to +1.0 % at ss and -0.7 to -1.2 %
+at ff over about a microsecond (scratch decks, design failures, item 35).
 
 ## Typical performance
 
