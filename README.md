@@ -232,6 +232,9 @@ The other targets:
     make crossings    # outside CI: each bench at the crossings of the specification's ranges
     make drift        # outside CI: a code found at 27 C, held at -40 and 85 C
 
+The crossings and drift records in `doc/` were made on commit c45d9f0, before the compensated
+network, the boosters' change and the strapped supply; they have not been run again since.
+
 `.ci/run` installs what it needs and runs `make check`.
 
 ## Files

@@ -225,7 +225,8 @@ step that you use.
 The DAC's unit current is set by IREF, while the input pair's transconductance follows
 temperature, so a code found at one temperature corrects a different offset at another. A code
 found at 27 C against a 10 mV source offset leaves 1.58 mV at -40 C and -1.11 mV at 85 C
-(`make drift`, recorded in `doc/drift.md`). Calibrate again after a temperature change of more
+(`make drift`, recorded in `doc/drift.md` on commit c45d9f0, before the compensated network and the
+boosters' change, and not run again since). Calibrate again after a temperature change of more
 than about 40 C, or whenever the system can spare 3.8 us with the inputs shorted.
 
 ## Noise
