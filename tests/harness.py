@@ -5,6 +5,9 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+from scipy import optimize
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
@@ -20,6 +23,23 @@ def check(name, passed, detail=""):
 
 def near(value, want, tolerance):
     return value is not None and abs(value - want) <= tolerance
+
+
+def two_pole_loop():
+    """The loop gain at 10 Hz, crossover (MHz) and margin (deg) of the Tian case decks' known loop.
+
+    Each half has A0 = 1000, poles at 1 kHz and 10 MHz and a 10 kOhm load at the break, so
+    T = 1000 (10k / 11k) / ((1 + jf/1k)(1 + jf/11 MHz)).
+    """
+    f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
+    load = 1e3 * 10e3 / 11e3
+    f2 = 1 / (2 * np.pi * load * 15.915e-12)
+
+    def gain(f):
+        return 1e-3 * 1e6 * 1e-3 * load / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+    crossover = optimize.brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e8)
+    return gain(10).real, crossover / 1e6, 180 + np.degrees(np.angle(gain(crossover)))
 
 
 def run_deck(name, case, edits=()):

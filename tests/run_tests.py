@@ -5,13 +5,12 @@ import shutil
 import sys
 
 import numpy as np
-from scipy import optimize
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import extract, rawfile  # noqa: E402
 from tests import harness  # noqa: E402
-from tests.harness import check, expect, near, run_deck, run_post  # noqa: E402
+from tests.harness import check, expect, near, run_deck, run_post, two_pole_loop  # noqa: E402
 
 OUT = os.path.join(ROOT, "build", "tests", "measure")
 
@@ -213,17 +212,7 @@ def cmstep_cases():
 
 
 def tian_cases():
-    # compute the known loop's figures
-    f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
-    load = 1e3 * 10e3 / 11e3
-    f2 = 1 / (2 * np.pi * load * 15.915e-12)
-
-    def loop(f):
-        return 1e-3 * 1e6 * 1e-3 * load / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
-
-    crossover = optimize.brentq(lambda f: abs(loop(f)) - 1, 1e3, 1e8) / 1e6
-    margin = 180 + np.degrees(np.angle(loop(crossover * 1e6)))
-    low = loop(10).real
+    low, crossover, margin = two_pole_loop()
     want = {"loop_gain": (low, 1e-3 * low), "ugf_mhz": (crossover, 0.005 * crossover), "pm_deg": (margin, 0.5)}
     folder, ok = run_deck("tian_dm", "tian_two_pole.sp")
     figures, status, _ = run_post(folder, "loop", "dm")

@@ -3,15 +3,12 @@
 import os
 import sys
 
-import numpy as np
-from scipy import optimize
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import loop, loopbreak, rawfile  # noqa: E402
 from measure.loopbreak import Break, LoopBreakError  # noqa: E402
 from tests import harness  # noqa: E402
-from tests.harness import CASES, check, run_deck, run_post  # noqa: E402
+from tests.harness import CASES, check, run_deck, run_post, two_pole_loop  # noqa: E402
 
 SCHEMATIC = os.path.join(CASES, "loopbreak_schematic.spice")
 EXTRACTED = os.path.join(CASES, "loopbreak_extracted.spice")
@@ -101,17 +98,7 @@ def copy_cases():
 # Tian's method on one break
 
 def single_ended_cases():
-    # compute the known loop's figures
-    f1 = 1 / (2 * np.pi * 1e6 * 159.15e-12)
-    load = 1e3 * 10e3 / 11e3
-    f2 = 1 / (2 * np.pi * load * 15.915e-12)
-
-    def known(f):
-        return 1e-3 * 1e6 * 1e-3 * load / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
-
-    crossover = optimize.brentq(lambda f: abs(known(f)) - 1, 1e3, 1e8) / 1e6
-    margin = 180 + np.degrees(np.angle(known(crossover * 1e6)))
-    low = known(10).real
+    low, crossover, margin = two_pole_loop()
 
     folder, ok = run_deck("tian_se", "tian_single_ended.sp")
     check("single-ended deck runs", ok, folder)
