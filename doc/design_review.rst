@@ -281,4 +281,9 @@ them.
      - The rail bound is 0.2 Ohm (DR-28). The other two belong to the CMFB change and the
        chopped mode, not built yet.
      - the rule script; the CMFB change and the chopped mode once built
-
+   * - Documents
+     - Step settling timed against the output 4.4 us after the step; CM settling's
+       configuration unnamed; kick claim not limited to gain 4.
+     - minor
+     - Settling figures withdrawn; configuration and gain named.
+     - scratch decks, not CI benches; the gain-step table

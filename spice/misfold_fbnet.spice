@@ -35,7 +35,7 @@ XRF_N15 fn14 fn15 VSS rhigh w=1u l=101.36u b=0
 XRF_N16 fn15 tn16 VSS rhigh w=1u l=101.36u b=0
 
 * ladder capacitors, 750 fF cmim units
-* Every segment has the time constant of Rin with all of VN's capacitance (0.9 us), so the
+* Every segment has the time constant of Rin with all of VN's capacitance (0.9 us at tt), so the
 * divider is compensated at every tap: 4, 4, 2 and 1 units from OP. The rhigh units' own
 * substrate capacitance (about 7 fF at each end of a unit) loads the taps, and the feedback
 * factor at 1 MHz fell by 1.9 % at gain 8 and 8.4 % at gain 16, so the last two segments

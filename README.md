@@ -126,7 +126,7 @@ offset_before_trim, noise and hd3 are stretch rows, which gate nothing.
 | dc_gain | >= 60 dB | 67.48 (Vref 0.55), 66.90 (0.60) | 61.52 to 70.23 (ss_hot, Vref 0.60) | extracted core | met |
 | core_dc_gain | >= 60 dB | 67.48 (Vref 0.55), 66.90 (0.60) | 61.52 to 70.23 (ss_hot, Vref 0.60) | extracted core alone | met |
 | ugb | >= 40 MHz | 97.2 (Vref 0.55), 97.0 (0.60) | 80.5 to 118.6 (ss_hot, Vref 0.60) | extracted core | met |
-| cm_settle | <= 100 ns | 43.5 / 51.4 from 0 V, 75.6 / 77.5 from VDD (Vref 0.55 / 0.60) | 39.5 to 93.3 (ff_hot, from VDD, Vref 0.60) | extracted core | met |
+| cm_settle, to 1 mV of Vref from either rail | <= 100 ns | 43.5 / 51.4 from 0 V, 75.6 / 77.5 from VDD (Vref 0.55 / 0.60) | 39.5 to 93.3 (ff_hot, from VDD, Vref 0.60) | extracted core without the network (as the open-loop rows) | met |
 | cm_static | <= 3 mV | 1.07 (Vref 0.55), 1.22 (0.60) | 0.84 to 2.08 (ff_hot, Vref 0.60) | extracted core | met |
 | offset_after_cal | <= 3 mV | 0.014 to 1.767 over the 30 samples | the samples at tt | extracted core | met |
 | cal_time | <= 10 us | 3.771 | 3.771 at every corner | extracted core | met |
@@ -174,7 +174,6 @@ The same run prints these figures, which no row holds:
 
 | figure | at tt | over the corners (worst at) |
 |---|---|---|
-| step settling to 1 % and 0.1 %, 50 mV at the pins (`main.settle_step_1pct_ns`, `main.settle_step_ns`) | 2267 and 3807 ns | 1386 to 3073 and 2584 to 4235 ns (ss_cold) |
 | DM loop crossover (`dmloop.ugf_mhz`) | 13.6 MHz | 10.8 to 17.9 MHz |
 | DM loop gain at 10 Hz (`dmloop.loop_gain`) | 111.3 | 76.6 to 142.2 (ff_hot) |
 | CM loop crossover (`cmloop.ugf_mhz`) | 24.9 MHz | 19.1 to 33.5 MHz (ss_hot) |
@@ -183,7 +182,11 @@ The same run prints these figures, which no row holds:
 | current that the source sinks per pin at 0.20 V (`cmdc.source_sink_ua`) | 0.46 uA (Vref 0.55), 0.53 (0.60) | 0.32 to 0.81 uA (ff_hot, Vref 0.60) |
 | comparator's last decision after CLK falls (`main.cmp_last_ns`) | 1.64 ns | 1.11 to 2.43 ns (ss_hot) |
 
-The step's slow settling is the input's doublet (see the notes below), not the loop's.
+`main` also prints step settling times (`main.settle_step_1pct_ns`, `main.settle_step_ns`), but
+they are timed against the output 4.4 us after the step, and at ss_cold a 50 mV step at the pins
+is not within 0.1 % of its settled value then (a scratch deck at gain 4 with the settled value
+read 13.5 to 14 us after the step, not a CI bench), so they are not given here. The step's slow
+settling is the input's doublet (see the notes below), not the loop's.
 
 ## Planted faults
 
@@ -259,7 +262,10 @@ crossings and drift records.
 - The network is balanced for the loop, with the OTA's input capacitance counted on the Cr
   side, so the signal path from the pins is Cr/Cf = 3.43 at high frequency and 4 at DC: a step
   at the pins settles in two parts, the loop's few tens of nanoseconds and a 14 % part with a
-  0.9 us time constant. A kick at the outputs, which the divider sees through the loop, has no
-  such part. `main` reads its gain 4.4 us after its step.
+  time constant of 0.9 us at tt, longer at the slow, cold corner. A kick at the outputs, which
+  the divider sees through the loop, has no such part. `main` reads its gain 4.4 us after its
+  step.
+- With the network in place the output common mode settles more slowly than in the cm_settle
+  row, and to the static error of the cm_static row, not to Vref.
 - The output common mode sags by up to 43.5 mV at full swing at ss_cold (row cm_swing in
   the run above, listed as not met). The ADC sees it as a common-mode shift of its input.

@@ -2,9 +2,9 @@
 
 misfold is a fully differential driver for a SAR ADC on IHP SG13G2. It amplifies a small
 differential input by 2, 4, 8 or 16, holds its output common mode at your Vref, drives 1 pF per
-side, recovers from the converter's sampling kick within a quarter of a microsecond, and nulls
-its own input offset at power-up with a 7-bit trim. You supply 1.08 to 1.32 V, a 10 uA
-reference current and a 10 MHz clock, and it runs from -40 to 85 C.
+side, recovers at gain 4 from the converter's sampling kick within a quarter of a
+microsecond, and nulls its own input offset at power-up with a 7-bit trim. You supply 1.08 to
+1.32 V, a 10 uA reference current and a 10 MHz clock, and it runs from -40 to 85 C.
 
 Inside, a PMOS-input folded-cascode OTA with regulated NMOS cascodes closes its gain through
 an rhigh network (Rin 150 kOhm per side, Rf 300 kOhm to 2.4 MOhm by the gain step). cap_cmim
@@ -99,7 +99,7 @@ names the steps.
 |---|---|---|---|---|---|
 | open-loop DC gain | >= 60 dB | 67.48 dB | 61.52 dB | ss_hot, Vref 0.60 | extracted |
 | unity-gain bandwidth, 1 pF per side | >= 40 MHz | 97.2 MHz | 80.5 MHz | ss_hot, Vref 0.60 | extracted |
-| CM settling to 1 mV from either rail | <= 100 ns | 75.6 ns | 93.3 ns | ff_hot, from VDD, Vref 0.60 | extracted |
+| CM settling to 1 mV of Vref from either rail, core without the network (as the open-loop rows) | <= 100 ns | 75.6 ns | 93.3 ns | ff_hot, from VDD, Vref 0.60 | extracted |
 | static output CM error | <= 3 mV | 1.07 mV | 2.08 mV | ff_hot, Vref 0.60 | extracted |
 | offset after calibration, 30 mismatch samples | <= 3 mV | | 1.767 mV | sample 10 | extracted |
 | offset before calibration, 30 samples (stretch) | <= 12 mV | | 3.017 mV | sample 13 | extracted |
@@ -133,9 +133,11 @@ errors and an LVS match), and every supply bar of it lies within 0.187 Ohm of it
 kit's maximum via resistance (`make rules`). The same run prints these figures, which no row
 holds: the DM loop crosses at 10.8 to 17.9 MHz with a loop gain of 77 to 142, the CM loop at
 19.1 to 33.5 MHz, and the boosters' loops at 24 to 38 MHz (the in-phase mode of both, which
-sets the margin, at 24 to 28 MHz). A 50 mV step at the pins reaches 1 % of its final value
-after 1.39 to 3.07 us and 0.1 % after 2.58 to 4.23 us (worst at ss_cold), because of the
-input's doublet described below.
+sets the margin, at 24 to 28 MHz). With the network in place the output CM settles more
+slowly than in the CM settling row, and to the static output CM error, not to Vref. At ss_cold
+a 50 mV step at the pins is not within 0.1 % of its settled value 4.4 us after it, where `main`
+reads its gain, because of the input's doublet described below (a scratch deck at gain 4 with
+the settled value read 13.5 to 14 us after the step, not a CI bench).
 
 ## Gain steps and the network
 
@@ -144,8 +146,9 @@ from the output to the selected tap, which an NMOS switch joins to the OTA's inp
 carries the feedback current; its 0.16 to 0.18 kOhm (an operating point of a scratch deck at
 tt and ss_cold, at gain 2 and full scale, not a CI bench) is below 0.06 % of the
 smallest Rf. A cap_cmim across each segment of the ladder, and Cr across Rin, give every
-segment and Rin with all of VN's capacitance the same 0.9 us time constant, so the feedback
-factor Rin / (Rin + Rf) holds at every frequency and at every step.
+segment and Rin with all of VN's capacitance the same time constant, 0.9 us at tt and longer
+at the slow, cold corner, so the feedback factor Rin / (Rin + Rf) holds at every frequency and
+at every step.
 
 | G1 G0 | gain | Rf | Cf | full-scale input (differential) | output noise, tt / worst | noise at the pins, tt | kick to 0.3 mV, tt / worst | gain error, worst | DM margin, least |
 |---|---|---|---|---|---|---|---|---|---|
@@ -171,14 +174,14 @@ times that at gain 4.
 
 The divider is balanced for the loop, with the OTA's input capacitance (525 fF from the model
 bench's admittance at tt, and 22 fF of the drawn core's wiring on each input) counted on the
-Cr side. The signal path from the pins is then Cr/Cf, 3.43 at high frequency
-against 4 at DC, with a 0.9 us doublet between: a step at the pins settles in two parts, the
-loop's tens of nanoseconds and a 14 % part with a 0.9 us time constant. For your ECG or PPG
-signal this is a 14 % fall in gain only above about 180 kHz; if you switch channels in front
-of the driver, allow up to 4.2 us per channel for 0.1 % (`main.settle_step_ns`, ss_cold). A kick at the outputs, as the converter
-samples, does not see the doublet. cap_cmim's corners move Cr and the ladder together but not
-the gate capacitance, which leaves about 1 % of the feedback factor in the 0.9 us doublet at
-the ss and ff corners: a trim step's output creeps by +0.8 to +1.0 % at ss and -0.7 to -1.2 %
+Cr side. The signal path from the pins is then Cr/Cf, 3.43 at high frequency against 4 at
+DC, with a doublet between: a step at the pins settles in two parts, the loop's tens of
+nanoseconds and a 14 % part with the network's time constant. For your ECG or PPG signal this
+is a 14 % fall in gain only above about 180 kHz; if you switch channels in front of the
+driver, this part, not the loop, sets the time each channel needs. A kick at the outputs, as
+the converter samples, does not see the doublet. cap_cmim's corners move Cr and the ladder
+together but not the gate capacitance, which leaves about 1 % of the feedback factor in the
+doublet at the ss and ff corners: a trim step's output creeps by +0.8 to +1.0 % at ss and -0.7 to -1.2 %
 at ff over about a microsecond (scratch decks, design failures, item 35).
 
 ## Typical performance
