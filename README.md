@@ -263,8 +263,7 @@ crossings and drift records.
   side, so the signal path from the pins is Cr/Cf = 3.43 at high frequency and 4 at DC: a step
   at the pins settles in two parts, the loop's few tens of nanoseconds and a 14 % part with a
   time constant of 0.9 us at tt, longer at the slow, cold corner. A kick at the outputs, which
-  the divider sees through the loop, has no such part. `main` reads its gain 4.4 us after its
-  step.
+  the divider sees through the loop, has no such part.
 - With the network in place the output common mode settles more slowly than in the cm_settle
   row, and to the static error of the cm_static row, not to Vref.
 - The output common mode sags by up to 43.5 mV at full swing at ss_cold (row cm_swing in

@@ -181,8 +181,8 @@ is a 14 % fall in gain only above about 180 kHz; if you switch channels in front
 driver, this part, not the loop, sets the time each channel needs. A kick at the outputs, as
 the converter samples, does not see the doublet. cap_cmim's corners move Cr and the ladder
 together but not the gate capacitance, which leaves about 1 % of the feedback factor in the
-doublet at the ss and ff corners: a trim step's output creeps by +0.8 to +1.0 % at ss and -0.7 to -1.2 %
-at ff over about a microsecond (scratch decks, design failures, item 35).
+doublet at the ss and ff corners: a trim step's output creeps by +0.8 to +1.0 % at ss and -0.7
+to -1.2 % at ff over about a microsecond (scratch decks, design failures, item 35).
 
 ## Typical performance
 
